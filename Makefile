@@ -1,0 +1,49 @@
+CELLS := bias lnta preselect mixer ota cmfb tia_fb lo_div lo_drv atest_mux mode_buf
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/dabris.toml
+VENV := build/venv
+PYPACKAGES := numpy scipy scikit-rf pytest
+
+# the benches' post scripts run python3 from PATH, so the project's environment goes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlists setup test signoff check typical clean
+
+all: netlists ctrl
+
+include ctrl.mk
+
+setup: $(VENV)/ok
+
+$(VENV)/ok:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q $(PYPACKAGES)
+	touch $@
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, and parallel runs exit 1 without the memory undo
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+test: setup netlists ctrl
+	python3 -m pytest -q tests
+
+typical: setup netlists ctrl
+	signoff sim $(CONFIG) rx_twotone --corner tt --samples 0
+
+signoff: setup netlists ctrl
+	signoff run $(CONFIG)
+
+# what CI runs: unit tests, then the whole sign-off, then the open items
+check: test
+	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,152 @@
+lo_check: divider and LO drivers with mixer and notch gate loads
+.param fclk=2e9
+.param tclk={1/fclk}
+.csparam tlo={2/fclk}
+.csparam half={vdd/2}
+.csparam supply={vdd}
+
+* supply of the LO cells alone
+vsup vdd 0 {vdd}
+
+* clock through 50 ohm with 30 ps edges
+vclk clks 0 pulse(0 {vdd} 1n 30p 30p {tclk/2-30p} {tclk})
+rclk clks clk 50
+
+* controller levels: reset until 3 ns, test mode from 42 ns, LO disabled from 46 ns
+vrst rsts 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+rrst rsts rst 1k
+ven ens 0 pwl(0 {vdd} 46n {vdd} 46.1n 0)
+ren ens lo_en 1k
+vtst tsts 0 pwl(0 0 42n 0 42.1n {vdd} 46n {vdd} 46.1n 0)
+rtst tsts tst 1k
+
+xdiv clk rst ph0 ph1 ph2 ph3 vdd 0 lo_div
+xdrv ph0 ph1 ph2 ph3 lo_en tst lom0 lom1 lom2 lom3 loz0 loz1 loz2 loz3 vdd 0 lo_drv
+
+* mixer switch gates and notch coupling capacitors
+cm0 lom0 0 0.3p
+cm1 lom1 0 0.3p
+cm2 lom2 0 0.3p
+cm3 lom3 0 0.3p
+cz0 loz0 0 0.15p
+cz1 loz1 0 0.15p
+cz2 loz2 0 0.15p
+cz3 loz3 0 0.15p
+
+.control
+tran 1p 50n 0 2p
+
+* settled window from 20 ns, sixteen LO periods
+let failed = 0
+let cycles = 16
+let t0 = -1
+meas tran t0 when v(lom0)=half rise=1 td=20n
+if t0 < 0
+  let failed = 1
+  let t0 = 20n
+end
+
+let duty_min = 1
+let duty_max = 0
+let gap_min = 1
+let lag_min = 1
+let lag_max = 0
+let n = 0
+while n < cycles
+  let k = 0
+  while k < 4
+    let nxt = k + 1
+    if nxt > 3
+      let nxt = 0
+    end
+    let rk = -1
+    let fk = -1
+    let rn = -1
+    let edge = n + 1
+    let start = t0 - tlo/8
+    meas tran rk when v(lom$&k)=half rise=$&edge td=start
+    if rk > 0
+      meas tran fk when v(lom$&k)=half fall=1 td=rk
+      meas tran rn when v(lom$&nxt)=half rise=1 td=rk
+    end
+    if rk < 0 or fk < 0 or rn < 0
+      let failed = 1
+    else
+      let duty = (fk - rk)/tlo
+      let gap = rn - fk
+      let lag = (rn - rk)/tlo
+      if duty < duty_min
+        let duty_min = duty
+      end
+      if duty > duty_max
+        let duty_max = duty
+      end
+      if gap < gap_min
+        let gap_min = gap
+      end
+      if lag < lag_min
+        let lag_min = lag
+      end
+      if lag > lag_max
+        let lag_max = lag
+      end
+    end
+    let k = k + 1
+  end
+  let n = n + 1
+end
+
+* divider period from its own output
+let p_first = -1
+let p_last = -1
+meas tran p_first when v(ph0)=half rise=1 td=20n
+meas tran p_last when v(ph0)=half rise=$&cycles td=20n
+if p_first < 0 or p_last < 0
+  let failed = 1
+end
+
+meas tran isup avg i(vsup) from=20n to=40n
+
+* outputs with test mode set, then with the LO disabled
+let stop_max = 0
+foreach out lom0 lom1 lom2 lom3 loz0 loz1 loz2 loz3
+  meas tran hi_test max v($out) from=43.5n to=46n
+  meas tran lo_test min v($out) from=43.5n to=46n
+  meas tran hi_off max v($out) from=47.5n to=50n
+  meas tran lo_off min v($out) from=47.5n to=50n
+  foreach level hi_test lo_test hi_off lo_off
+    if abs($level) > stop_max
+      let stop_max = abs($level)
+    end
+  end
+end
+
+if failed = 0
+  * worst duty is the one farthest from a quarter
+  let duty_pct = 100*duty_min
+  if (duty_max - 0.25) > (0.25 - duty_min)
+    let duty_pct = 100*duty_max
+  end
+  let gap_ps = gap_min*1e12
+  let order_ok = 0
+  if lag_min > 0.15 and lag_max < 0.35
+    let order_ok = 1
+  end
+  let period = (p_last - p_first)/(cycles - 1)
+  let toggle_ok = 0
+  if abs(period/tlo - 1) < 0.01
+    let toggle_ok = 1
+  end
+  let power_mw = -isup*supply*1000
+  let stop_mv = stop_max*1000
+  echo "duty_pct = $&duty_pct"
+  echo "gap_ps = $&gap_ps"
+  echo "order_ok = $&order_ok"
+  echo "toggle_ok = $&toggle_ok"
+  echo "power_mw = $&power_mw"
+  echo "stop_mv = $&stop_mv"
+else
+  echo "lo_check: a phase edge was not found in the window, no figures"
+end
+.endc
+.end

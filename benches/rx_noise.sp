@@ -1,0 +1,58 @@
+rx_noise: NF estimate from two .noise runs, RF near LO+10 MHz with the switches as their on-resistance, baseband at 10 MHz
+.include ../spice/tia.spice
+.param f_lo=1e9
+
+vdd vdd 0 {vdd}
+vzero zero 0 0
+xbias vdd ib_lnta ib_pre ib_tia_i ib_tia_q vcm vcm_bb vzg vdd 0 bias
+
+* rf part: 50 ohm source, lnta, preselect with its notch paths open as near the lo (tst pulls the switch gates
+* low, vhold low keeps the hold device off), mixer path 0 held on
+vsrc src 0 dc 0 ac 1
+rsrc src blk 50
+cblock blk rfin 100p
+xlnta rfin rfx vdd ib_lnta vdd 0 lnta
+xpre rfin zero zero zero zero vdd zero ib_pre vzg vdd vdd 0 preselect
+vrf rfx rfm 0
+xmix rfm vdd zero zero zero bbi bbq bbin bbqn 0 mixer
+* translated baseband load of the tia input, noiseless since the tia is in the baseband run
+rload bbi cm 10 noisy=0
+vcmbb cm 0 0.3
+rterm_q bbq cm 1k noisy=0
+rterm_in bbin cm 1k noisy=0
+rterm_qn bbqn cm 1k noisy=0
+
+* baseband part: the i tia with the mixer attached, switches off, its own bias current
+xmixb rfb zero zero zero zero bip bqp bin bqn 0 mixer
+crfb rfb 0 1p
+rrfb rfb vcm 10k
+xtia bip bin outp outn vcm ib_tia_i vdd 0 tia
+xtiaq bqp bqn outqp outqn vcm ib_tia_q vdd 0 tia
+cout_p outp 0 1p
+cout_n outn 0 1p
+cout_qp outqp 0 1p
+cout_qn outqn 0 1p
+iinj_p 0 bip dc 0 ac 0.5
+iinj_n bin 0 dc 0 ac 0.5
+
+.control
+ac lin 1 1.01e9 1.01e9
+let hi = mag(i(vrf))
+echo "rf_current_per_emf = $&hi"
+noise v(bbi) vsrc lin 1 1.01e9 1.01e9
+setplot noise1
+* ngspice gives noise densities in V/sqrt(Hz)
+let rf_in = inoise_spectrum * inoise_spectrum
+echo "rf_inoise_v2 = $&rf_in"
+
+ac lin 1 10e6 10e6
+let zt = mag(v(outp) - v(outn))
+echo "bb_zt_ohm = $&zt"
+alter iinj_p ac = 0
+alter iinj_n ac = 0
+noise v(outp,outn) vsrc lin 1 10e6 10e6
+setplot noise2
+let bb_out = onoise_spectrum * onoise_spectrum
+echo "bb_onoise_v2 = $&bb_out"
+.endc
+.end

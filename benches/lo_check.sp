@@ -96,13 +96,35 @@ while n < cycles
   let n = n + 1
 end
 
-* divider period from its own output
-let p_first = -1
-let p_last = -1
-meas tran p_first when v(ph0)=half rise=1 td=20n
-meas tran p_last when v(ph0)=half rise=$&cycles td=20n
-if p_first < 0 or p_last < 0
-  let failed = 1
+* divider outputs alone, so that a faster clock can be judged without the drivers
+let div_failed = 0
+let div_ok = 1
+let k = 0
+while k < 4
+  let nxt = k + 1
+  if nxt > 3
+    let nxt = 0
+  end
+  let p_first = -1
+  let p_last = -1
+  let p_next = -1
+  let p_peak = 0
+  meas tran p_first when v(ph$&k)=half rise=1 td=20n
+  meas tran p_last when v(ph$&k)=half rise=$&cycles td=20n
+  if p_first > 0
+    meas tran p_next when v(ph$&nxt)=half rise=1 td=p_first
+  end
+  meas tran p_peak max v(ph$&k) from=20n to=40n
+  if p_first < 0 or p_last < 0 or p_next < 0
+    let div_failed = 1
+  else
+    let period = (p_last - p_first)/(cycles - 1)
+    let lag = (p_next - p_first)/tlo
+    if abs(period/tlo - 1) > 0.01 or lag < 0.15 or lag > 0.35 or p_peak < 0.9*supply
+      let div_ok = 0
+    end
+  end
+  let k = k + 1
 end
 
 meas tran isup avg i(vsup) from=20n to=40n
@@ -121,6 +143,17 @@ foreach out lom0 lom1 lom2 lom3 loz0 loz1 loz2 loz3
   end
 end
 
+let power_mw = -isup*supply*1000
+let stop_mv = stop_max*1000
+echo "power_mw = $&power_mw"
+echo "stop_mv = $&stop_mv"
+
+if div_failed = 0
+  echo "toggle_ok = $&div_ok"
+else
+  echo "lo_check: a divider output did not toggle, no toggle_ok"
+end
+
 if failed = 0
   * worst duty is the one farthest from a quarter
   let duty_pct = 100*duty_min
@@ -132,21 +165,11 @@ if failed = 0
   if lag_min > 0.15 and lag_max < 0.35
     let order_ok = 1
   end
-  let period = (p_last - p_first)/(cycles - 1)
-  let toggle_ok = 0
-  if abs(period/tlo - 1) < 0.01
-    let toggle_ok = 1
-  end
-  let power_mw = -isup*supply*1000
-  let stop_mv = stop_max*1000
   echo "duty_pct = $&duty_pct"
   echo "gap_ps = $&gap_ps"
   echo "order_ok = $&order_ok"
-  echo "toggle_ok = $&toggle_ok"
-  echo "power_mw = $&power_mw"
-  echo "stop_mv = $&stop_mv"
 else
-  echo "lo_check: a phase edge was not found in the window, no figures"
+  echo "lo_check: a phase edge was not found in the window, no duty, gap or order"
 end
 .endc
 .end

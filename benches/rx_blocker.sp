@@ -6,7 +6,7 @@ rx_blocker: whole receiver, wanted tone at LO+10 MHz, CW blocker at LO+80 MHz sw
 * wanted tone -40 dBm; blocker pblk_dbm available from 50 ohm
 .param emf=6.3246m
 .param pblk_dbm=-8
-.param emf_blk={sqrt(8 * 50 * 1e-3 * pwr(10, pblk_dbm / 10))}
+.param emf_blk={sqrt(8*50*1e-3*pwr(10,pblk_dbm/10))}
 .param t_blk=200n
 vtone s1 0 dc 0 sin(0 {emf} {f_lo+10e6})
 vblk src s1 dc 0 sin(0 {emf_blk} {f_lo+80e6} {t_blk})

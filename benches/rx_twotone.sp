@@ -13,11 +13,11 @@ cblock blk rfin 100p
 xdut rfin clk out_ip out_in out_qp out_qn atest vhold rst_n sclk sdi sload vdd 0 dabris_rx
 
 .control
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) v(rfin)
 tran 10p 300n 0
-linearize v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd)
+linearize v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) v(rfin)
 set wr_singlescale
 set wr_vecnames
-wrdata twotone.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd)
+wrdata twotone.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) v(rfin)
 .endc
 .end

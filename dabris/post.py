@@ -67,11 +67,13 @@ def supply_power_mw(waves, vdd, start):
 
 
 def twotone(folder, vdd):
-    names = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vdd)"]
+    names = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vdd)", "v(rfin)"]
     waves = read_wrdata(folder / "twotone.txt", names)
     gain = channel_gain(waves, "v(out_ip)", "v(out_in)", 10e6, SETTLE)
     later = channel_gain(waves, "v(out_ip)", "v(out_in)", 10e6, SETTLE + WINDOW)
+    rfin = [abs(measure.tone(waves.time, waves["v(rfin)"], F_LO + offset, SETTLE, SETTLE + WINDOW)) for offset in (10e6, 30e6)]
     return {
+        "rfin_droop_db": 20 * np.log10(rfin[0] / rfin[1]),
         "gain_db": gain,
         "gain_q_db": channel_gain(waves, "v(out_qp)", "v(out_qn)", 10e6, SETTLE),
         "flat_db": gain - channel_gain(waves, "v(out_ip)", "v(out_in)", 30e6, SETTLE),

@@ -28,7 +28,8 @@ def twotone_files(folder, g10, g30, gq, supply_a):
     write(folder / "twotone.txt", t, {
         "v(out_ip)": 0.6 + i_diff / 2, "v(out_in)": 0.6 - i_diff / 2,
         "v(out_qp)": 0.6 + q_diff / 2, "v(out_qn)": 0.6 - q_diff / 2,
-        "i(vdd)": np.full_like(t, -supply_a)})
+        "i(vdd)": np.full_like(t, -supply_a),
+        "v(rfin)": 0.62 + 3e-3 * np.cos(2 * np.pi * 1.01e9 * t) + 1.5e-3 * np.cos(2 * np.pi * 1.03e9 * t)})
 
 
 @pytest.mark.parametrize("g10, g30", [(26.0, 24.0), (24.0, 26.0)])
@@ -40,6 +41,7 @@ def test_twotone_known(tmp_path, g10, g30):
     assert figures["gain_q_db"] == pytest.approx(27.0, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(36.0, rel=1e-6)
     assert figures["settle_db"] == pytest.approx(0, abs=1e-6)
+    assert figures["rfin_droop_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
 
 
 def test_twotone_missing_column(tmp_path):

@@ -48,10 +48,10 @@ C {sg13g2_pr/cap_cmim.sym} 450 360 0 0 {name=XCF1 model=cap_cmim w=58u l=58u m=1
 C {lab_pin.sym} 450 330 0 0 {name=l21 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 450 390 0 0 {name=l22 sig_type=std_logic lab=fa}
 T {5 pF, 32 ohm at 1 GHz} 390 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 750 360 0 0 {name=XRFB w=2u l=1.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 750 360 0 0 {name=XRFB w=2u l=1.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 750 330 0 0 {name=l23 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 750 390 0 0 {name=l24 sig_type=std_logic lab=fb}
-T {sets the match with the preselect and mixer load} 690 405 0 0 0.2 0.2 {}
+T {255 ohm, sets the match with the preselect and mixer load} 690 405 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 360 0 0 {name=XMSW l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 330 0 1 {name=l25 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1030 360 0 0 {name=l26 sig_type=std_logic lab=en}

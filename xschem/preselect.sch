@@ -151,13 +151,13 @@ C {lab_pin.sym} 1370 1110 0 1 {name=l75 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 1330 1140 0 0 {name=l76 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 1370 1170 0 1 {name=l77 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1370 1140 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {hold on path 0, same on-resistance as a switch} 1290 1185 0 0 0.2 0.2 {}
+T {hold on path 0, twice a switch since vhold drives it less} 1290 1185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1140 0 0 {name=XMHS l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1670 1110 0 1 {name=l79 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1630 1140 0 0 {name=l80 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 1670 1170 0 1 {name=l81 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1670 1140 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {shorts the path 0 r-c node} 1590 1185 0 0 0.2 0.2 {}
+T {shorts the path 0 r-c node, as wide as the hold} 1590 1185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 1400 0 0 {name=XMHP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 1430 0 1 {name=l83 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 130 1400 0 0 {name=l84 sig_type=std_logic lab=tstb}

@@ -23,7 +23,40 @@ Every block is transistors on the kit's sg13_lv MOS, rppd and cap_cmim, with the
 
 Figures of the schematic (no layout is drawn yet) from the whole `signoff run signoff/dabris.toml` named below. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figure.
 
-RESULTS_TABLE
+The figures below come from the whole `signoff run signoff/dabris.toml` of 2026-12-20 on commit c41dbac, run on 8 cores. The circuits have not changed since. Its verdict was SIGNOFF FAIL, because the pending list was not yet written. Every miss now stands in `signoff/pending`, so the same figures give SIGNOFF OPEN.
+
+| Row | Limit | tt | Worst corner | Mismatch | Status |
+|---|---|---|---|---|---|
+| Conversion gain, I, LO+10 MHz | 26 dB min | 27.42 | 24.29 (ss_cold) | | missed at ss_cold and ss_hot |
+| Conversion gain, Q, LO+10 MHz | 26 dB min | 27.44 | 24.61 (ss_cold) | | missed at ss_cold |
+| Flatness, LO+10 against LO+30 MHz | 3 dB max | 3.22 | 4.13 (ss_hot) | | missed at tt, ss_hot and ss_cold |
+| S11, worst of six tones | -10 dB max | -10.09 | -9.76 (ss_hot) | | missed at ss_hot, ss_cold and ff_cold |
+| Compression, -8 dBm at LO+80 MHz | 1 dB max | 3.50 | 4.77 (ss_cold) | 3.82 (4 samples) | missed |
+| NF estimate | 6.5 dB max | 6.01 | 6.69 (ss_cold) | | missed at ss_cold |
+| Test-mode conductance error | 15% max | 1.92 | 4.56 (ss_hot) | 2.20 (8 samples) | met |
+| Power at tt | 56 mW max | 32.63 | | | met |
+| TIA differential phase margin | 45 deg min | 68.1 | 66.1 (ss_hot) | | met |
+| TIA common-mode phase margin | 45 deg min | 75.0 | 70.2 (ff_cold) | | met |
+| Bias start-up | 1000 ns max | 0 | 13.2 (ss_cold) | | met |
+| NF estimate, stretch | 5 dB max | 6.01 | | | missed, gates nothing |
+| Compression at -5 dBm, stretch | 1 dB max | 4.53 | | | missed, gates nothing |
+| Model agreement, controller bench, reset test and flow | | | | | not built yet |
+
+The project's own rows from the same run:
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| TIA output common mode after a supply ramp | 50 mV max | 3.3 | 7.3 (ff_cold) | met |
+| LNTA device gm | 90 mS min | 94.2 | 75.9 (ss_cold) | missed at ss_cold and ss_hot |
+| `atest` routing error in test mode | 5 mV max | 0.45 | 0.70 (ss_cold) | met |
+| `atest` disturbance in linear mode | 5 mV max | 0.0003 | 0.0006 (ff_cold) | read as a unit slip in that run, since marked as printed |
+| LO phase gap | 5 ps min | 20.1 | 11.7 (ff_cold) | met |
+| LO duty | 20 to 25% | 22.9 | 20.4 (ss_cold) | met |
+| LO phase order | 1 | 1 | 1 | met |
+| LO outputs held when stopped | 50 mV max | 0.017 | 0.026 (ff_cold) | read as a unit slip in that run, since marked as printed |
+| Divider at a 2.6 GHz clock, ss_hot | 1 | | 1 | met |
+
+The planted fault `rf_half` (R_F drawn at half its value) failed `function_tt` in that run, as it must. `test_short_path1` was added after it, and a run of `pre_test` on a patched copy gave a test-mode error of 97% at tt.
 
 ## Pins
 
@@ -77,7 +110,23 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 Conversion gain is the differential output amplitude at the baseband tone over half the source EMF, computed in `dabris/post.py` from the saved nodes. S11 comes from the voltage at `rfin` and the current into it at each tone.
 
-CPU_TABLE
+Each ngspice run is single-threaded. The times below are the wall times of single runs at tt during the whole run named above, with up to eight runs sharing eight cores.
+
+| Bench | Simulated | Time of one run |
+|---|---|---|
+| rx_twotone | 300 ns transient | 6.5 min |
+| rx_multitone | 500 ns transient | 11.1 min |
+| rx_blocker | 500 ns transient | 11.2 min |
+| pre_test | .ac and a 200 ns transient | 1.7 min |
+| lo_check | 50 ns transient | 50 s |
+| tia_start, bias_start | supply ramps | 3 s or less |
+| rx_noise, tia_loop, lnta_ac, atest_check | .ac, .noise, .op | 1 s or less |
+
+A lone 200 ns run of the whole receiver at ss_cold, measured with nothing else running, took 200.6 CPU-seconds (3.3 min). The whole run took 33.6 min of wall time and 196 CPU-minutes on 8 cores, against the plan's 150 core-minutes. That miss stands in `signoff/pending`. CI_LINE
+
+## Drawn core
+
+The preselect (G_M,P, its switches and the common-centroid C_N array) is the one cell to be drawn. It is not drawn yet, so every figure here is from its schematic. Once it is, `rx_twotone`, `rx_blocker` and the model comparison take the preselect netlist extracted in the same run, and a run without that netlist fails rather than falling back to the schematic. The core also gets its own configuration of kind analog for DRC, LVS and extraction.
 
 ## Documents
 

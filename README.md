@@ -23,7 +23,7 @@ Every block is transistors on the kit's sg13_lv MOS, rppd and cap_cmim, with the
 
 Figures of the schematic (no layout is drawn yet) from the whole `signoff run signoff/dabris.toml` named below. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figure.
 
-The figures below come from the whole `signoff run signoff/dabris.toml` of 2026-12-20 on commit c41dbac, run on 8 cores. The circuits have not changed since. Its verdict was SIGNOFF FAIL, because the pending list was not yet written. Every miss now stands in `signoff/pending`, so the same figures give SIGNOFF OPEN.
+The figures below come from the whole `signoff run signoff/dabris.toml` of 2026-12-20 on commit c41dbac, run on 8 cores. The circuits have not changed since. Its verdict was SIGNOFF FAIL, because the pending list was not yet written. `.ci/run` on a clean clone of commit c74c8a7 then gave the same figures and SIGNOFF OPEN, with every miss in `signoff/pending`.
 
 | Row | Limit | tt | Worst corner | Mismatch | Status |
 |---|---|---|---|---|---|
@@ -122,7 +122,7 @@ Each ngspice run is single-threaded. The times below are the wall times of singl
 | tia_start, bias_start | supply ramps | 3 s or less |
 | rx_noise, tia_loop, lnta_ac, atest_check | .ac, .noise, .op | 1 s or less |
 
-A lone 200 ns run of the whole receiver at ss_cold, measured with nothing else running, took 200.6 CPU-seconds (3.3 min). The whole run took 33.6 min of wall time and 196 CPU-minutes on 8 cores, against the plan's 150 core-minutes. That miss stands in `signoff/pending`. CI_LINE
+A lone 200 ns run of the whole receiver at ss_cold, measured with nothing else running, took 200.6 CPU-seconds (3.3 min). The whole run took 33.6 min of wall time and 196 CPU-minutes on 8 cores, against the plan's 150 core-minutes. That miss stands in `signoff/pending`. `.ci/run` on a clean clone with an empty HOME, the same run plus the package installs, the unit tests and both planted faults, took 60.3 min of wall time and 346 CPU-minutes on 8 cores. That is twice CI's 30-minute aim, and a machine with two cores would not finish within CI's 120 minutes.
 
 ## Drawn core
 

@@ -24,9 +24,10 @@ $(VENV)/ok:
 netlists: $(NETLISTS)
 
 # xschem needs a writable ~/.xschem, and parallel runs exit 1 without the memory undo
-build/netlist/%.spice: xschem/%.sch
+# subcells drawn once in xschem/ are found through the user library path
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(filter-out $(CELLS:%=xschem/%.sch),$(wildcard xschem/*.sch))
 	@mkdir -p build/netlist build/xschem-home/.xschem
-	HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 

@@ -52,9 +52,9 @@ let g_test_ms = real(y_test) * 1000
 echo "g_test_ms = $&g_test_ms"
 
 alter vmode dc = 0
-save v(rfin) i(vprobe) v(xpre.g0)
+save v(rfin) i(vprobe) v(xpre.xpath0.g)
 tran 10p 200n 0
-meas tran vg_peak_v max v(xpre.g0) from=100n to=200n
+meas tran vg_peak_v max v(xpre.xpath0.g) from=100n to=200n
 linearize v(rfin) i(vprobe)
 set wr_singlescale
 set wr_vecnames

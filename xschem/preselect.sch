@@ -4,219 +4,240 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p0 lab=rfin}
-C {iopin.sym} -200 30 0 0 {name=p1 lab=lo0}
-C {iopin.sym} -200 60 0 0 {name=p2 lab=lo1}
-C {iopin.sym} -200 90 0 0 {name=p3 lab=lo2}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=lo3}
-C {iopin.sym} -200 150 0 0 {name=p5 lab=tst}
-C {iopin.sym} -200 180 0 0 {name=p6 lab=vhold}
-C {iopin.sym} -200 210 0 0 {name=p7 lab=ib}
-C {iopin.sym} -200 240 0 0 {name=p8 lab=vzg}
-C {iopin.sym} -200 270 0 0 {name=p9 lab=en}
-C {iopin.sym} -200 300 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -200 330 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 100 0 0 {name=XMN l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 70 0 1 {name=l1 sig_type=std_logic lab=op}
-C {lab_pin.sym} 130 100 0 0 {name=l2 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 170 130 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 170 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {gate dc-coupled, 30 uA/um keeps c_gd small} 90 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=XMP l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 130 0 1 {name=l5 sig_type=std_logic lab=op}
-C {lab_pin.sym} 430 100 0 0 {name=l6 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 470 70 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 470 100 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {current source at dc, gm at rf} 390 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 100 0 0 {name=XCGP model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 750 70 0 0 {name=l9 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 750 130 0 0 {name=l10 sig_type=std_logic lab=gp}
-T {5 pF, twenty times the pmos gate} 690 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1050 100 0 0 {name=XRGP w=0.5u l=770u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1050 70 0 0 {name=l11 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1050 130 0 0 {name=l12 sig_type=std_logic lab=gp}
-T {400 kohm, corner 80 kHz so gm is flat from 1 MHz up} 990 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1350 100 0 0 {name=XRB w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1350 70 0 0 {name=l13 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1350 130 0 0 {name=l14 sig_type=std_logic lab=rfin}
-T {20 kohm dc feedback, rfin at the nmos vgs} 1290 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 100 0 0 {name=XMB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 70 0 1 {name=l15 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1630 100 0 0 {name=l16 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1670 130 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1670 100 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {takes 50 uA from bias} 1590 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 360 0 0 {name=XMM l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 330 0 1 {name=l19 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 130 360 0 0 {name=l20 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 170 390 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 170 360 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {mirror into the pmos diode} 90 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 360 0 0 {name=XMD l=0.13u w=3.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 390 0 1 {name=l23 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 430 360 0 0 {name=l24 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 470 330 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 470 360 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {1/60 of xmp: 50 uA sets 3 mA} 390 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 360 0 0 {name=XS0 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 330 0 1 {name=l27 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 730 360 0 0 {name=l28 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 770 390 0 1 {name=l29 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 770 360 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {about 20 ohm on at 1 V of gate drive} 690 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 360 0 0 {name=XS1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 330 0 1 {name=l31 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 1030 360 0 0 {name=l32 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1070 390 0 1 {name=l33 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1070 360 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {about 20 ohm on at 1 V of gate drive} 990 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 360 0 0 {name=XS2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 330 0 1 {name=l35 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 1330 360 0 0 {name=l36 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1370 390 0 1 {name=l37 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1370 360 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {about 20 ohm on at 1 V of gate drive} 1290 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 360 0 0 {name=XS3 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 330 0 1 {name=l39 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 1630 360 0 0 {name=l40 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 1670 390 0 1 {name=l41 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1670 360 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {about 20 ohm on at 1 V of gate drive} 1590 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 620 0 0 {name=XCC0 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 150 590 0 0 {name=l43 sig_type=std_logic lab=lo0}
-C {lab_pin.sym} 150 650 0 0 {name=l44 sig_type=std_logic lab=g0}
-T {0.15 pF gate coupling} 90 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 620 0 0 {name=XCC1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 450 590 0 0 {name=l45 sig_type=std_logic lab=lo1}
-C {lab_pin.sym} 450 650 0 0 {name=l46 sig_type=std_logic lab=g1}
-T {0.15 pF gate coupling} 390 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 620 0 0 {name=XCC2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 750 590 0 0 {name=l47 sig_type=std_logic lab=lo2}
-C {lab_pin.sym} 750 650 0 0 {name=l48 sig_type=std_logic lab=g2}
-T {0.15 pF gate coupling} 690 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1050 620 0 0 {name=XCC3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 1050 590 0 0 {name=l49 sig_type=std_logic lab=lo3}
-C {lab_pin.sym} 1050 650 0 0 {name=l50 sig_type=std_logic lab=g3}
-T {0.15 pF gate coupling} 990 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1350 620 0 0 {name=XRG0 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1350 590 0 0 {name=l51 sig_type=std_logic lab=vzg}
-C {lab_pin.sym} 1350 650 0 0 {name=l52 sig_type=std_logic lab=g0}
-T {30 kohm gate bias, 5 ns with the coupling cap} 1290 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1650 620 0 0 {name=XRG1 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1650 590 0 0 {name=l53 sig_type=std_logic lab=vzg}
-C {lab_pin.sym} 1650 650 0 0 {name=l54 sig_type=std_logic lab=g1}
-T {30 kohm gate bias} 1590 665 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 880 0 0 {name=XRG2 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 150 850 0 0 {name=l55 sig_type=std_logic lab=vzg}
-C {lab_pin.sym} 150 910 0 0 {name=l56 sig_type=std_logic lab=g2}
-T {30 kohm gate bias} 90 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 450 880 0 0 {name=XRG3 w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 450 850 0 0 {name=l57 sig_type=std_logic lab=vzg}
-C {lab_pin.sym} 450 910 0 0 {name=l58 sig_type=std_logic lab=g3}
-T {30 kohm gate bias} 390 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 750 880 0 0 {name=XRN0 w=0.5u l=61u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 750 850 0 0 {name=l59 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 750 910 0 0 {name=l60 sig_type=std_logic lab=op}
-T {32 kohm, r_n c_n = 80 ns} 690 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1050 880 0 0 {name=XRN1 w=0.5u l=61u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1050 850 0 0 {name=l61 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1050 910 0 0 {name=l62 sig_type=std_logic lab=op}
-T {32 kohm} 990 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1350 880 0 0 {name=XRN2 w=0.5u l=61u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1350 850 0 0 {name=l63 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1350 910 0 0 {name=l64 sig_type=std_logic lab=op}
-T {32 kohm} 1290 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1650 880 0 0 {name=XRN3 w=0.5u l=61u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1650 850 0 0 {name=l65 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1650 910 0 0 {name=l66 sig_type=std_logic lab=op}
-T {32 kohm} 1590 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 1140 0 0 {name=XCN0 model=cap_cmim w=20.5u l=20.5u m=4 spiceprefix=X}
-C {lab_pin.sym} 150 1110 0 0 {name=l67 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 150 1170 0 0 {name=l68 sig_type=std_logic lab=op}
-T {2.5 pF, four units of the array} 90 1185 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 1140 0 0 {name=XCN1 model=cap_cmim w=20.5u l=20.5u m=4 spiceprefix=X}
-C {lab_pin.sym} 450 1110 0 0 {name=l69 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 450 1170 0 0 {name=l70 sig_type=std_logic lab=op}
-T {2.5 pF} 390 1185 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 1140 0 0 {name=XCN2 model=cap_cmim w=20.5u l=20.5u m=4 spiceprefix=X}
-C {lab_pin.sym} 750 1110 0 0 {name=l71 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 750 1170 0 0 {name=l72 sig_type=std_logic lab=op}
-T {2.5 pF} 690 1185 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1050 1140 0 0 {name=XCN3 model=cap_cmim w=20.5u l=20.5u m=4 spiceprefix=X}
-C {lab_pin.sym} 1050 1110 0 0 {name=l73 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1050 1170 0 0 {name=l74 sig_type=std_logic lab=op}
-T {2.5 pF} 990 1185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1140 0 0 {name=XMH l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 1110 0 1 {name=l75 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 1330 1140 0 0 {name=l76 sig_type=std_logic lab=hg}
-C {lab_pin.sym} 1370 1170 0 1 {name=l77 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 1370 1140 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {hold on path 0, twice a switch since vhold drives it less} 1290 1185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1140 0 0 {name=XMHS l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 1110 0 1 {name=l79 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 1630 1140 0 0 {name=l80 sig_type=std_logic lab=hg}
-C {lab_pin.sym} 1670 1170 0 1 {name=l81 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1670 1140 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {shorts the path 0 r-c node, as wide as the hold} 1590 1185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 1400 0 0 {name=XMHP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 1430 0 1 {name=l83 sig_type=std_logic lab=hg}
-C {lab_pin.sym} 130 1400 0 0 {name=l84 sig_type=std_logic lab=tstb}
-C {lab_pin.sym} 170 1370 0 1 {name=l85 sig_type=std_logic lab=vhold}
-C {lab_pin.sym} 170 1400 0 1 {name=l86 sig_type=std_logic lab=vhold}
-T {hold gate driver supplied from vhold} 90 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 1400 0 0 {name=XMHN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 1370 0 1 {name=l87 sig_type=std_logic lab=hg}
-C {lab_pin.sym} 430 1400 0 0 {name=l88 sig_type=std_logic lab=tstb}
-C {lab_pin.sym} 470 1430 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 470 1400 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {hold gate low in linear mode} 390 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 1400 0 0 {name=XMTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 1430 0 1 {name=l91 sig_type=std_logic lab=tstb}
-C {lab_pin.sym} 730 1400 0 0 {name=l92 sig_type=std_logic lab=tst}
-C {lab_pin.sym} 770 1370 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 770 1400 0 1 {name=l94 sig_type=std_logic lab=vdd}
-T {test inverter} 690 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 1400 0 0 {name=XMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 1370 0 1 {name=l95 sig_type=std_logic lab=tstb}
-C {lab_pin.sym} 1030 1400 0 0 {name=l96 sig_type=std_logic lab=tst}
-C {lab_pin.sym} 1070 1430 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1070 1400 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {test inverter} 990 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1400 0 0 {name=XMQ1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 1370 0 1 {name=l99 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1330 1400 0 0 {name=l100 sig_type=std_logic lab=tst}
-C {lab_pin.sym} 1370 1430 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1370 1400 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {stopped paths fully off in test mode} 1290 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1400 0 0 {name=XMQ2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1670 1370 0 1 {name=l103 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1630 1400 0 0 {name=l104 sig_type=std_logic lab=tst}
-C {lab_pin.sym} 1670 1430 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1670 1400 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {stopped paths fully off in test mode} 1590 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 1660 0 0 {name=XMQ3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 1630 0 1 {name=l107 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 130 1660 0 0 {name=l108 sig_type=std_logic lab=tst}
-C {lab_pin.sym} 170 1690 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 170 1660 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {stopped paths fully off in test mode} 90 1705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 1660 0 0 {name=XMQ0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 1630 0 1 {name=l111 sig_type=std_logic lab=g0}
-C {lab_pin.sym} 430 1660 0 0 {name=l112 sig_type=std_logic lab=tst}
-C {lab_pin.sym} 470 1690 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 470 1660 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {path 0 conducts through the hold device only} 390 1705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 1660 0 0 {name=XMEG l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 1690 0 1 {name=l115 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 730 1660 0 0 {name=l116 sig_type=std_logic lab=en}
-C {lab_pin.sym} 770 1630 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 770 1660 0 1 {name=l118 sig_type=std_logic lab=vdd}
-T {pmos gate to vdd when disabled} 690 1705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 1660 0 0 {name=XW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1050 1630 0 0 {name=l119 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 1050 1690 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {rfin routing} 990 1705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 1660 0 0 {name=XW2 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1350 1630 0 0 {name=l121 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1350 1690 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {output node spans the array} 1290 1705 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -420 0 1 {name=p0 lab=rfin}
+C {iopin.sym} -300 20 0 1 {name=p1 lab=lo0}
+C {iopin.sym} -300 380 0 1 {name=p2 lab=lo1}
+C {iopin.sym} -300 740 0 1 {name=p3 lab=lo2}
+C {iopin.sym} -300 1100 0 1 {name=p4 lab=lo3}
+C {iopin.sym} -300 1480 0 1 {name=p5 lab=tst}
+C {iopin.sym} -300 1320 0 1 {name=p6 lab=vhold}
+C {iopin.sym} -300 -740 0 1 {name=p7 lab=ib}
+C {iopin.sym} -300 1200 0 1 {name=p8 lab=vzg}
+C {iopin.sym} -300 1250 0 1 {name=p9 lab=en}
+C {iopin.sym} -300 -880 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -300 1620 0 1 {name=p11 lab=vss}
+
+N -300 -880 120 -880 {lab=vdd}
+N 120 -880 160 -880 {lab=vdd}
+N 160 -880 360 -880 {lab=vdd}
+N 360 -880 400 -880 {lab=vdd}
+N 400 -880 880 -880 {lab=vdd}
+N 880 -880 920 -880 {lab=vdd}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 -680 0 1 {name=XMB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {takes 50 uA from bias} -140 -690 0 1 0.2 0.2 {}
+N -300 -740 -60 -740 {lab=ib}
+N -60 -740 0 -740 {lab=ib}
+N -60 -740 -60 -710 {lab=ib}
+N 0 -740 0 -680 {lab=ib}
+N -20 -680 0 -680 {lab=ib}
+N 0 -680 80 -680 {lab=ib}
+N -60 -650 -60 -600 {lab=vss}
+N -60 -680 -100 -680 {lab=vss}
+N -100 -680 -100 -600 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -680 0 0 {name=XMM l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror into the pmos diode} 215 -665 0 0 0.2 0.2 {}
+N 120 -650 120 -600 {lab=vss}
+N 120 -680 160 -680 {lab=vss}
+N 160 -680 160 -600 {lab=vss}
+N -100 -600 -60 -600 {lab=vss}
+N -60 -600 120 -600 {lab=vss}
+N 120 -600 160 -600 {lab=vss}
+C {lab_pin.sym} -100 -600 0 0 {name=l1 sig_type=std_logic lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=XMD l=0.13u w=3.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/60 of xmp: 50 uA sets 3 mA} 50 -830 0 1 0.2 0.2 {}
+N 120 -830 120 -880 {lab=vdd}
+N 120 -800 160 -800 {lab=vdd}
+N 160 -800 160 -880 {lab=vdd}
+N 80 -800 60 -800 {lab=pd}
+N 60 -800 60 -760 {lab=pd}
+N 60 -760 120 -760 {lab=pd}
+N 120 -770 120 -760 {lab=pd}
+N 120 -760 120 -740 {lab=pd}
+N 120 -740 120 -710 {lab=pd}
+N 120 -740 220 -740 {lab=pd}
+C {lab_wire.sym} 180 -740 0 0 {name=l2 sig_type=std_logic lab=pd}
+
+C {sg13g2_pr/rppd.sym} 250 -740 3 0 {name=XRGP w=0.5u l=770u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {400 kohm, corner 80 kHz
+so gm is flat from 1 MHz up} 215 -715 0 0 0.2 0.2 {}
+N 280 -740 360 -740 {lab=gp}
+N 360 -740 480 -740 {lab=gp}
+N 480 -740 840 -740 {lab=gp}
+C {lab_wire.sym} 700 -740 0 0 {name=l3 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -820 0 0 {name=XMEG l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos gate to vdd when disabled} 430 -830 0 0 0.2 0.2 {}
+N 360 -790 360 -740 {lab=gp}
+N 360 -850 360 -880 {lab=vdd}
+N 360 -820 400 -820 {lab=vdd}
+N 400 -820 400 -880 {lab=vdd}
+N 300 -820 320 -820 {lab=en}
+C {lab_pin.sym} 300 -820 0 0 {name=l4 sig_type=std_logic lab=en}
+C {sg13g2_pr/cap_cmim.sym} 480 -680 2 0 {name=XCGP model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+T {5 pF, twenty times the pmos gate} 500 -665 0 0 0.2 0.2 {}
+N 480 -740 480 -710 {lab=gp}
+N 480 -650 480 -420 {lab=rfin}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -740 0 0 {name=XMP l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {current source at dc, gm at rf} 940 -760 0 0 0.2 0.2 {}
+N 880 -770 880 -880 {lab=vdd}
+N 880 -740 920 -740 {lab=vdd}
+N 920 -740 920 -880 {lab=vdd}
+N 880 -710 880 -620 {lab=op}
+N 880 -620 880 -560 {lab=op}
+N 880 -560 880 -450 {lab=op}
+C {sg13g2_pr/rppd.sym} 740 -520 0 0 {name=XRB w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {20 kohm dc feedback,
+rfin at the nmos vgs} 725 -545 0 1 0.2 0.2 {}
+N 740 -620 880 -620 {lab=op}
+N 740 -620 740 -550 {lab=op}
+N 740 -490 740 -420 {lab=rfin}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -420 0 0 {name=XMN l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate dc-coupled, 30 uA/um keeps c_gd small} 820 -400 0 1 0.2 0.2 {}
+N 880 -390 880 -340 {lab=vss}
+N 880 -420 920 -420 {lab=vss}
+N 920 -420 920 -340 {lab=vss}
+N 880 -340 920 -340 {lab=vss}
+C {lab_pin.sym} 920 -340 0 1 {name=l5 sig_type=std_logic lab=vss}
+
+N -300 -420 100 -420 {lab=rfin}
+N 100 -420 200 -420 {lab=rfin}
+N 200 -420 480 -420 {lab=rfin}
+N 480 -420 740 -420 {lab=rfin}
+N 740 -420 840 -420 {lab=rfin}
+C {sg13g2_pr/cap_cpara.sym} 100 -390 0 0 {name=XW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 100 -360 0 0 {name=l6 sig_type=std_logic lab=vss}
+T {rfin routing} 85 -380 0 1 0.2 0.2 {}
+
+N 880 -560 1100 -560 {lab=op}
+C {lab_wire.sym} 1000 -560 0 0 {name=l7 sig_type=std_logic lab=op}
+N 1100 -560 1100 20 {lab=op}
+N 1100 20 1100 380 {lab=op}
+N 1100 380 1100 740 {lab=op}
+N 1100 740 1100 1100 {lab=op}
+C {sg13g2_pr/cap_cpara.sym} 1100 1130 0 0 {name=XW2 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 1100 1160 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {output node spans the array} 1120 1160 0 0 0.2 0.2 {}
+
+N 200 -420 200 -240 {lab=rfin}
+N 200 -240 200 -60 {lab=rfin}
+N 200 -60 200 300 {lab=rfin}
+N 200 300 200 660 {lab=rfin}
+N 200 660 200 1020 {lab=rfin}
+
+C {preselect_path.sym} 380 0 0 0 {name=xpath0}
+N 200 -60 280 -60 {lab=rfin}
+N -300 20 280 20 {lab=lo0}
+N 480 20 700 20 {lab=op}
+N 700 20 1100 20 {lab=op}
+N 340 120 340 180 {lab=vzg}
+C {lab_pin.sym} 340 180 0 0 {name=l9 sig_type=std_logic lab=vzg}
+N 380 120 380 160 {lab=tst}
+C {lab_pin.sym} 380 160 0 0 {name=l10 sig_type=std_logic lab=tst}
+N 420 120 420 140 {lab=vss}
+C {lab_pin.sym} 420 140 0 0 {name=l11 sig_type=std_logic lab=vss}
+N 480 -60 600 -60 {lab=n0}
+C {lab_wire.sym} 540 -60 0 0 {name=l12 sig_type=std_logic lab=n0}
+T {in test mode path 0 conducts through the hold device only} 520 45 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=XMH l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold on path 0, twice a switch since vhold drives it less} 690 -165 0 0 0.2 0.2 {}
+N 200 -240 600 -240 {lab=rfin}
+N 600 -240 600 -180 {lab=rfin}
+N 600 -120 600 -60 {lab=n0}
+N 600 -150 640 -150 {lab=vss}
+C {lab_pin.sym} 640 -150 0 1 {name=l13 sig_type=std_logic lab=vss}
+N 540 -150 560 -150 {lab=hg}
+C {lab_pin.sym} 540 -150 0 0 {name=l14 sig_type=std_logic lab=hg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -30 0 0 {name=XMHS l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shorts the path 0 r-c node, as wide as the hold} 790 -45 0 0 0.2 0.2 {}
+N 600 -60 700 -60 {lab=n0}
+N 700 0 700 20 {lab=op}
+N 700 -30 740 -30 {lab=vss}
+C {lab_pin.sym} 740 -30 0 1 {name=l15 sig_type=std_logic lab=vss}
+N 640 -30 660 -30 {lab=hg}
+C {lab_pin.sym} 640 -30 0 0 {name=l16 sig_type=std_logic lab=hg}
+
+C {preselect_path.sym} 380 360 0 0 {name=xpath1}
+N 200 300 280 300 {lab=rfin}
+N -300 380 280 380 {lab=lo1}
+N 480 380 1100 380 {lab=op}
+N 340 480 340 540 {lab=vzg}
+C {lab_pin.sym} 340 540 0 0 {name=l17 sig_type=std_logic lab=vzg}
+N 380 480 380 520 {lab=tst}
+C {lab_pin.sym} 380 520 0 0 {name=l18 sig_type=std_logic lab=tst}
+N 420 480 420 500 {lab=vss}
+C {lab_pin.sym} 420 500 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 300 0 1 {name=l20 sig_type=std_logic lab=n1}
+
+C {preselect_path.sym} 380 720 0 0 {name=xpath2}
+N 200 660 280 660 {lab=rfin}
+N -300 740 280 740 {lab=lo2}
+N 480 740 1100 740 {lab=op}
+N 340 840 340 900 {lab=vzg}
+C {lab_pin.sym} 340 900 0 0 {name=l21 sig_type=std_logic lab=vzg}
+N 380 840 380 880 {lab=tst}
+C {lab_pin.sym} 380 880 0 0 {name=l22 sig_type=std_logic lab=tst}
+N 420 840 420 860 {lab=vss}
+C {lab_pin.sym} 420 860 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 660 0 1 {name=l24 sig_type=std_logic lab=n2}
+
+C {preselect_path.sym} 380 1080 0 0 {name=xpath3}
+N 200 1020 280 1020 {lab=rfin}
+N -300 1100 280 1100 {lab=lo3}
+N 480 1100 1100 1100 {lab=op}
+N 340 1200 340 1260 {lab=vzg}
+C {lab_pin.sym} 340 1260 0 0 {name=l25 sig_type=std_logic lab=vzg}
+N 380 1200 380 1240 {lab=tst}
+C {lab_pin.sym} 380 1240 0 0 {name=l26 sig_type=std_logic lab=tst}
+N 420 1200 420 1220 {lab=vss}
+C {lab_pin.sym} 420 1220 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 1020 0 1 {name=l28 sig_type=std_logic lab=n3}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1420 0 0 {name=XMTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {test inverter} -180 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=XMTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {test inverter} -180 1560 0 0 0.2 0.2 {}
+N 20 1390 20 1370 {lab=vdd}
+N 20 1420 60 1420 {lab=vdd}
+N 60 1420 60 1370 {lab=vdd}
+N 20 1370 60 1370 {lab=vdd}
+C {lab_pin.sym} 20 1370 0 0 {name=l29 sig_type=std_logic lab=vdd}
+N -300 1480 -60 1480 {lab=tst}
+N -20 1420 -60 1420 {lab=tst}
+N -60 1420 -60 1480 {lab=tst}
+N -60 1480 -60 1540 {lab=tst}
+N -60 1540 -20 1540 {lab=tst}
+N 20 1450 20 1480 {lab=tstb}
+N 20 1480 20 1510 {lab=tstb}
+N 20 1480 240 1480 {lab=tstb}
+C {lab_wire.sym} 160 1480 0 0 {name=l30 sig_type=std_logic lab=tstb}
+N 20 1570 20 1620 {lab=vss}
+N 20 1540 60 1540 {lab=vss}
+N 60 1540 60 1620 {lab=vss}
+N -300 1620 20 1620 {lab=vss}
+N 20 1620 60 1620 {lab=vss}
+N 60 1620 320 1620 {lab=vss}
+N 320 1620 360 1620 {lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1420 0 0 {name=XMHP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold gate driver supplied from vhold} 420 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=XMHN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold gate low in linear mode} 420 1560 0 0 0.2 0.2 {}
+N -300 1320 320 1320 {lab=vhold}
+N 320 1320 360 1320 {lab=vhold}
+N 320 1320 320 1390 {lab=vhold}
+N 320 1420 360 1420 {lab=vhold}
+N 360 1420 360 1320 {lab=vhold}
+N 240 1480 240 1420 {lab=tstb}
+N 240 1420 280 1420 {lab=tstb}
+N 240 1480 240 1540 {lab=tstb}
+N 240 1540 280 1540 {lab=tstb}
+N 320 1450 320 1480 {lab=hg}
+N 320 1480 320 1510 {lab=hg}
+N 320 1480 420 1480 {lab=hg}
+C {lab_pin.sym} 420 1480 0 1 {name=l31 sig_type=std_logic lab=hg}
+N 320 1570 320 1620 {lab=vss}
+N 320 1540 360 1540 {lab=vss}
+N 360 1540 360 1620 {lab=vss}

@@ -5,8 +5,9 @@ lo_check: divider and LO drivers with mixer and notch gate loads
 .csparam half={vdd/2}
 .csparam supply={vdd}
 
-* supply of the LO cells alone
-vsup vdd 0 {vdd}
+* supply of the LO cells alone, the next stages have their own
+vsup vlo 0 {vdd}
+vdd vdd 0 {vdd}
 
 * clock through 50 ohm with 30 ps edges
 vclk clks 0 pulse(0 {vdd} 1n 30p 30p {tclk/2-30p} {tclk})
@@ -20,18 +21,26 @@ ren ens lo_en 1k
 vtst tsts 0 pwl(0 0 42n 0 42.1n {vdd} 46n {vdd} 46.1n 0)
 rtst tsts tst 1k
 
-xdiv clk rst ph0 ph1 ph2 ph3 vdd 0 lo_div
-xdrv ph0 ph1 ph2 ph3 lo_en tst lom0 lom1 lom2 lom3 loz0 loz1 loz2 loz3 vdd 0 lo_drv
+xdiv clk rst ph0 ph1 ph2 ph3 vlo 0 lo_div
+xdrv ph0 ph1 ph2 ph3 lo_en tst lom0 lom1 lom2 lom3 loz0 loz1 loz2 loz3 vlo 0 lo_drv
 
-* mixer switch gates and notch coupling capacitors
-cm0 lom0 0 0.3p
-cm1 lom1 0 0.3p
-cm2 lom2 0 0.3p
-cm3 lom3 0 0.3p
-cz0 loz0 0 0.15p
-cz1 loz1 0 0.15p
-cz2 loz2 0 0.15p
-cz3 loz3 0 0.15p
+* next stages: the mixer switches with their baseband at vcm_bb, and the notch paths of the
+* preselect biased from the bias cell
+xbias vdd ib_lnta ib_pre ib_tia_i ib_tia_q vcm vcm_bb vzg vdd 0 bias
+xmix rfx lom0 lom1 lom2 lom3 bb_ip bb_qp bb_in bb_qn 0 mixer
+rbb_ip bb_ip vcm_bb 50
+rbb_qp bb_qp vcm_bb 50
+rbb_in bb_in vcm_bb 50
+rbb_qn bb_qn vcm_bb 50
+crfx rfx 0 1p
+rrfx rfx 0 10k
+xpre rfin loz0 loz1 loz2 loz3 tst zero ib_pre vzg vdd vdd 0 preselect
+vzero zero 0 0
+rsrc rfin blk 50
+cblock blk 0 100p
+rlnta ib_lnta 0 12k
+rtia_i ib_tia_i 0 12k
+rtia_q ib_tia_q 0 12k
 
 .control
 tran 1p 50n 0 2p

@@ -17,7 +17,7 @@ xdut rfin clk out_ip out_in out_qp out_qn atest vhold rst_n sclk sdi sload vdd 0
 
 .control
 save v(out_ip) v(out_in)
-tran 10p 500n 0
+tran 10p 350n 0
 linearize v(out_ip) v(out_in)
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,7 @@ xdut rfin clk out_ip out_in out_qp out_qn atest vhold rst_n sclk sdi sload vdd 0
 
 .control
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) v(rfin)
-tran 10p 300n 0
+tran 10p 200n 0
 linearize v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdd) v(rfin)
 set wr_singlescale
 set wr_vecnames

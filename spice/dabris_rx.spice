@@ -1,6 +1,6 @@
 * dabris_rx: the whole receiver input
 .include tia.spice
-.include ../benches/include/ctrl.spice
+.include ctrl.spice
 
 .subckt dabris_rx rfin clk out_ip out_in out_qp out_qn atest vhold rst_n sclk sdi sload vdd vss
 

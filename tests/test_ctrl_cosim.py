@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+SPICE = ROOT / "spice"
 INCLUDE = ROOT / "benches" / "include"
 VDD = 1.2
 OUTPUTS = ["lnta_off", "pre_off", "test", "lo_off", "lo_rst_n", "sel1", "sel0"]
@@ -23,7 +24,7 @@ def controller():
     for tool in ("make", "iverilog", "ngspice"):
         assert shutil.which(tool), f"{tool} is needed for the controller cosimulation"
     subprocess.run(["make", "-s", "-f", "ctrl.mk", "ctrl"], cwd=ROOT, check=True)
-    text = (INCLUDE / "ctrl.spice").read_text()
+    text = (SPICE / "ctrl.spice").read_text()
     assert "$ROOT/build/ctrl/" in text
     return text.replace("$ROOT", str(ROOT))
 

@@ -22,7 +22,7 @@ def amplitude(gain_db):
 
 
 def twotone_files(folder, g10, g30, gq, supply_a):
-    t = np.arange(0, 300e-9 + STEP / 2, STEP)
+    t = np.arange(0, 200e-9 + STEP / 2, STEP)
     i_diff = amplitude(g10) * np.cos(2 * np.pi * 10e6 * t + 0.4) + amplitude(g30) * np.cos(2 * np.pi * 30e6 * t)
     q_diff = amplitude(gq) * np.sin(2 * np.pi * 10e6 * t)
     write(folder / "twotone.txt", t, {
@@ -45,7 +45,7 @@ def test_twotone_known(tmp_path, g10, g30):
 
 
 def test_twotone_missing_column(tmp_path):
-    t = np.arange(0, 300e-9 + STEP / 2, STEP)
+    t = np.arange(0, 200e-9 + STEP / 2, STEP)
     write(tmp_path / "twotone.txt", t, {"v(out_ip)": t, "v(out_in)": t})
     with pytest.raises(WaveformError):
         post.twotone(tmp_path, 1.2)
@@ -71,13 +71,32 @@ def test_multitone_worst(tmp_path, worst):
     assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3), abs=1e-3)
 
 
-def test_blocker_compression(tmp_path):
-    t = np.arange(0, 500e-9 + STEP / 2, STEP)
-    level = np.where(t < post.BLOCKER_ON, amplitude(28.0), amplitude(27.0))
+@pytest.mark.parametrize("before, after", [(28.0, 27.0), (27.0, 28.0)])
+def test_blocker_compression(tmp_path, before, after):
+    t = np.arange(0, 350e-9 + STEP / 2, STEP)
+    level = np.where(t < post.BLOCKER_ON, amplitude(before), amplitude(after))
     diff = level * np.cos(2 * np.pi * 10e6 * t)
     write(tmp_path / "blocker.txt", t, {"v(out_ip)": 0.6 + diff / 2, "v(out_in)": 0.6 - diff / 2})
     figures = post.blocker(tmp_path, 1.2)
-    assert figures["comp_db"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["comp_db"] == pytest.approx(before - after, abs=1e-3)
+    assert figures["settle_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_blocker_unsettled(tmp_path):
+    t = np.arange(0, 350e-9 + STEP / 2, STEP)
+    # the blocked gain still falls 0.5 dB over the 20 ns between the two windows
+    level = amplitude(28.0) * np.where(t < 200e-9, 1.0, 10 ** (-0.5 / 20 * (t - 200e-9) / 20e-9))
+    diff = level * np.cos(2 * np.pi * 10e6 * t)
+    write(tmp_path / "blocker.txt", t, {"v(out_ip)": 0.6 + diff / 2, "v(out_in)": 0.6 - diff / 2})
+    assert post.blocker(tmp_path, 1.2)["settle_db"] == pytest.approx(0.5, abs=0.15)
+
+
+def test_blocker_short_run(tmp_path):
+    t = np.arange(0, 300e-9 + STEP / 2, STEP)
+    diff = amplitude(28.0) * np.cos(2 * np.pi * 10e6 * t)
+    write(tmp_path / "blocker.txt", t, {"v(out_ip)": 0.6 + diff / 2, "v(out_in)": 0.6 - diff / 2})
+    with pytest.raises(MeasureError):
+        post.blocker(tmp_path, 1.2)
 
 
 def test_pre_test_error(tmp_path):

@@ -1,7 +1,7 @@
 lnta_ac: lnta device gm into an ac short and its input capacitance at LO+12.5 MHz, biased from the bias cell
 vdd vdd 0 {vdd}
 xbias vdd ib_lnta ib_pre ib_tia_i ib_tia_q vcm vcm_bb vzg vdd 0 bias
-rpre ib_pre 0 12k
+cpre ib_pre 0 1p
 rtia_i ib_tia_i 0 12k
 rtia_q ib_tia_q 0 12k
 ccm vcm 0 1p

@@ -38,7 +38,7 @@ xpre rfin loz0 loz1 loz2 loz3 tst zero ib_pre vzg vdd vdd 0 preselect
 vzero zero 0 0
 rsrc rfin blk 50
 cblock blk 0 100p
-rlnta ib_lnta 0 12k
+clnta ib_lnta 0 1p
 rtia_i ib_tia_i 0 12k
 rtia_q ib_tia_q 0 12k
 

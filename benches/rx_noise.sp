@@ -1,4 +1,4 @@
-rx_noise: NF estimate from two .noise runs, RF near LO+10 MHz with the switches as their on-resistance, baseband at 10 MHz
+rx_noise: NF estimate from two .noise runs, RF near LO+10 MHz with the switches as their on-resistance, baseband at 10 MHz, mixer factor from the LO duty
 .include ../spice/tia.spice
 .param f_lo=1e9
 
@@ -35,7 +35,33 @@ cout_qn outqn 0 1p
 iinj_p 0 bip dc 0 ac 0.5
 iinj_n bin 0 dc 0 ac 0.5
 
+* lo generation with its mixer and notch loads, for the duty that sets the mixer factor
+.csparam half={vdd/2}
+.csparam flo={f_lo}
+vclk clk_src 0 pulse(0 {vdd} 0.5n 30p 30p {0.25/f_lo-30p} {0.5/f_lo})
+rclk clk_src clk 50
+vlorst lo_rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+rlorst lo_rst_src lo_rst 1k
+xdiv clk lo_rst ph0 ph1 ph2 ph3 vdd 0 lo_div
+xdrv ph0 ph1 ph2 ph3 vdd zero lom0 lom1 lom2 lom3 loz0 loz1 loz2 loz3 vdd 0 lo_drv
+xmixl rfl lom0 lom1 lom2 lom3 bbl0 bbl1 bbl2 bbl3 0 mixer
+rbbl0 bbl0 vcm_bb 50
+rbbl1 bbl1 vcm_bb 50
+rbbl2 bbl2 vcm_bb 50
+rbbl3 bbl3 vcm_bb 50
+crfl rfl 0 1p
+rrfl rfl 0 10k
+xprel rinl loz0 loz1 loz2 loz3 zero zero ib_pre vzg vdd vdd 0 preselect
+rinl rinl 0 50
+
 .control
+tran 1p 12n 0 2p
+* one conducting pulse of phase 0 after the divider has started
+meas tran lo_rise when v(lom0)=half rise=3
+meas tran lo_fall when v(lom0)=half fall=1 td=lo_rise
+let lo_duty = (lo_fall - lo_rise) * flo
+echo "lo_duty = $&lo_duty"
+
 ac lin 1 1.01e9 1.01e9
 let hi = mag(i(vrf))
 echo "rf_current_per_emf = $&hi"

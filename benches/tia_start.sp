@@ -5,8 +5,8 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 
 * bias enabled from the supply itself
 xbias vdd ib_lnta ib_pre ib_i ib_q vcm vcm_bb vzg vdd 0 bias
-rlnta ib_lnta 0 12k
-rpre ib_pre 0 12k
+clnta ib_lnta 0 1p
+cpre ib_pre 0 1p
 cvcm_bb vcm_bb 0 1p
 cvzg vzg 0 1p
 

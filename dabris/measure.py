@@ -186,6 +186,18 @@ def nf_combined_db(f_rf, f_bb):
     return 10 * math.log10(FOLDING * f_rf + f_bb)
 
 
+def mixer_factor(duty):
+    """Differential baseband current of one channel per unit RF current, (2/pi) sin(pi D).
+
+    duty is the fraction of the LO period that one switch conducts. Four 25% phases give
+    0.450; while no switch conducts the RF current is lost, so a shorter pulse gives less.
+    """
+    _finite("duty", duty)
+    if not 0 < duty <= 0.5:
+        raise MeasureError(f"duty {duty} is outside (0, 0.5]")
+    return 2 / math.pi * math.sin(math.pi * duty)
+
+
 def settle_db(a_db, b_db):
     """Absolute change of a figure between two consecutive windows."""
     _finite("figures", [a_db, b_db])

@@ -136,7 +136,6 @@ def pre_test(folder, vdd):
 
 BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 50.0
-MIXER_FACTOR = 0.45
 
 
 def _kelvin():
@@ -147,16 +146,21 @@ def _kelvin():
 
 
 def noise(folder, vdd, kelvin=None):
-    """NF estimate: F = (pi^2/8) F_RF + F_BB, F_BB referred to the source through 0.45 i_rf |Z_T|."""
+    """NF estimate: F = (pi^2/8) F_RF + F_BB, F_BB referred to the source through m(D) i_rf |Z_T|.
+
+    m(D) is the mixer's conversion factor at the LO duty that the deck measured on its own
+    divider and drivers.
+    """
     kelvin = _kelvin() if kelvin is None else kelvin
     source = 4 * BOLTZMANN * kelvin * SOURCE_OHM
     f_rf = measure.noise_factor(logged(folder, "rf_inoise_v2"), source)
-    gain = MIXER_FACTOR * logged(folder, "rf_current_per_emf") * logged(folder, "bb_zt_ohm")
+    factor = measure.mixer_factor(logged(folder, "lo_duty"))
+    gain = factor * logged(folder, "rf_current_per_emf") * logged(folder, "bb_zt_ohm")
     if not gain > 0:
         raise MeasureError(f"conversion gain {gain} from the noise runs is not positive")
     f_bb = logged(folder, "bb_onoise_v2") / (source * gain ** 2)
     return {"nf_rf_db": 10 * np.log10(f_rf), "nf_db": measure.nf_combined_db(f_rf, f_bb),
-            "gain_est_db": 20 * np.log10(2 * gain)}
+            "gain_est_db": 20 * np.log10(2 * gain), "mixer_factor": factor}
 
 
 BENCHES = {"rx_twotone": twotone, "rx_multitone": multitone, "rx_blocker": blocker, "pre_test": pre_test, "rx_noise": noise}

@@ -290,3 +290,16 @@ def test_time_running_backwards(tmp_path):
     path = write_wrdata(tmp_path / "back.dat", ["v(a)"], [[0, 1], [2e-9, 1], [1e-9, 1]])
     with pytest.raises(WaveformError, match="backwards"):
         read_wrdata(path)
+
+
+# mixer factor
+
+@pytest.mark.parametrize("duty, factor", [(0.25, 0.4502), (0.2, 0.3742), (0.5, 0.6366)])
+def test_mixer_factor(duty, factor):
+    assert measure.mixer_factor(duty) == pytest.approx(factor, abs=1e-4)
+
+
+@pytest.mark.parametrize("duty", [0.0, -0.25, 0.75, float("nan")])
+def test_mixer_factor_rejects_bad_duty(duty):
+    with pytest.raises(measure.MeasureError):
+        measure.mixer_factor(duty)

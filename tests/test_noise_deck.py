@@ -46,3 +46,10 @@ def test_garbled_figure(folder, tmp_path):
     (tmp_path / "run.log").write_text(text.replace("bb_zt_ohm = ", "bb_zt_ohm = x"))
     with pytest.raises(MeasureError):
         post.noise(tmp_path, 1.2, kelvin=KELVIN)
+
+
+def test_missing_duty(folder, tmp_path):
+    text = (folder / "run.log").read_text()
+    (tmp_path / "run.log").write_text(text.replace("lo_duty = 0.25", ""))
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path, 1.2, kelvin=KELVIN)

@@ -137,22 +137,41 @@ N 880 990 880 1240 {lab=vss}
 N 880 560 880 930 {lab=n1}
 C {lab_pin.sym} 840 960 0 0 {name=l9 sig_type=std_logic lab=enb}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 470 0 0 {name=XMO1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {50 uA to the lnta} 1820 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 470 0 0 {name=XLK l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {k = 1: servo holds gm_replica = (1 + k)/r_0} 1820 465 0 0 0.2 0.2 {}
 N 1680 440 1680 0 {lab=vdd}
 N 1680 440 1680 470 {lab=vdd}
 N 1600 250 1600 470 {lab=pg}
 N 1600 470 1640 470 {lab=pg}
-N 1680 500 2200 500 {lab=ib_lnta}
+N 1680 500 1760 500 {lab=ib_lnta}
+N 1760 500 2170 500 {lab=ib_lnta}
+N 2170 500 2200 500 {lab=ib_lnta}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 590 0 0 {name=XMO2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {50 uA to the preselect} 1820 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 590 0 0 {name=XLI0 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {i_0 through r_0 sets the 40 mV step} 1700 640 0 0 0.2 0.2 {}
 N 1680 540 1680 560 {lab=vdd}
 N 1680 560 1680 590 {lab=vdd}
 C {lab_pin.sym} 1680 540 0 0 {name=l10 sig_type=std_logic lab=vdd}
 N 1600 470 1600 590 {lab=pg}
 N 1600 590 1640 590 {lab=pg}
-N 1680 620 2200 620 {lab=ib_pre}
+N 1680 620 1760 620 {lab=vgb}
+N 1760 620 1980 620 {lab=vgb}
+C {lab_wire.sym} 1900 620 0 0 {name=l18 sig_type=std_logic lab=vgb}
+
+C {sg13g2_pr/rppd.sym} 1760 560 0 0 {name=XRL w=1u l=3.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {r_0 800 ohm, gm tracks 1/r of rppd} 1850 525 0 0 0.2 0.2 {}
+N 1760 500 1760 530 {lab=ib_lnta}
+N 1760 590 1760 620 {lab=vgb}
+
+C {bias_gm.sym} 2060 600 0 0 {name=xservo}
+T {gm servo} 2090 660 0 0 0.3 0.3 {}
+N 2060 540 2060 520 {lab=vdd}
+C {lab_pin.sym} 2060 520 0 1 {name=l19 sig_type=std_logic lab=vdd}
+N 2060 660 2060 680 {lab=vss}
+C {lab_pin.sym} 2060 680 0 0 {name=l20 sig_type=std_logic lab=vss}
+N 2140 580 2170 580 {lab=ib_lnta}
+N 2170 580 2170 500 {lab=ib_lnta}
+N 2140 620 2200 620 {lab=ib_pre}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 710 0 0 {name=XMO3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {50 uA to the i tia} 1820 710 0 0 0.2 0.2 {}

@@ -29,8 +29,8 @@ N 430 -160 480 -160 {lab=gp}
 N 480 -160 600 -160 {lab=gp}
 N 600 -160 700 -160 {lab=gp}
 C {lab_wire.sym} 660 -160 0 0 {name=l2 sig_type=std_logic lab=gp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=XMP l=0.13u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {about 50 mS at 6 mA, twice the nmos width} 820 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=XMP l=0.13u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wider, keeps the output dc up at ss_cold} 820 -170 0 0 0.2 0.2 {}
 N 740 -190 740 -340 {lab=vdd}
 N 740 -160 780 -160 {lab=vdd}
 N 780 -160 780 -340 {lab=vdd}
@@ -76,7 +76,7 @@ N 780 160 780 640 {lab=vss}
 C {sg13g2_pr/rppd.sym} 480 220 2 0 {name=XRGN w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {5 kohm, settles in 10 ns against the 2 pF coupling} 300 295 0 0 0.2 0.2 {}
 N 480 160 480 190 {lab=gn}
-N 480 250 480 280 {lab=ib}
+N 480 250 480 280 {lab=gb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=XMGN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {nmos gate to vss when disabled} 700 470 0 0 0.2 0.2 {}
 N 640 390 640 160 {lab=gn}
@@ -86,17 +86,14 @@ N 680 420 680 640 {lab=vss}
 N 580 420 600 420 {lab=enb}
 C {lab_pin.sym} 580 420 0 0 {name=l7 sig_type=std_logic lab=enb}
 
-N -200 280 140 280 {lab=ib}
-N 140 280 200 280 {lab=ib}
-N 200 280 480 280 {lab=ib}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 340 0 0 {name=XMB l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1/120 of xmn: 50 uA sets 6 mA} 270 395 0 0 0.2 0.2 {}
-N 200 280 200 310 {lab=ib}
-N 160 340 140 340 {lab=ib}
-N 140 340 140 280 {lab=ib}
-N 200 370 200 640 {lab=vss}
-N 200 340 240 340 {lab=vss}
-N 240 340 240 640 {lab=vss}
+N -200 280 -10 280 {lab=ib}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 260 1 0 {name=XMPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {opens the servo's gate line when disabled} 70 215 0 0 0.2 0.2 {}
+N 20 240 20 220 {lab=enb}
+C {lab_pin.sym} 20 220 0 0 {name=l14 sig_type=std_logic lab=enb}
+N 20 280 20 380 {lab=vdd}
+N 50 280 480 280 {lab=gb}
+C {lab_wire.sym} 260 280 0 0 {name=l15 sig_type=std_logic lab=gb}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=XMEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {enable inverter} -180 420 0 0 0.2 0.2 {}
@@ -121,9 +118,7 @@ N 20 560 60 560 {lab=vss}
 N 60 560 60 640 {lab=vss}
 N -200 640 20 640 {lab=vss}
 N 20 640 60 640 {lab=vss}
-N 60 640 200 640 {lab=vss}
-N 200 640 240 640 {lab=vss}
-N 240 640 640 640 {lab=vss}
+N 60 640 640 640 {lab=vss}
 N 640 640 680 640 {lab=vss}
 N 680 640 740 640 {lab=vss}
 N 740 640 780 640 {lab=vss}

@@ -17,50 +17,19 @@ C {iopin.sym} -300 1250 0 1 {name=p9 lab=en}
 C {iopin.sym} -300 -880 0 1 {name=p10 lab=vdd}
 C {iopin.sym} -300 1620 0 1 {name=p11 lab=vss}
 
-N -300 -880 120 -880 {lab=vdd}
-N 120 -880 160 -880 {lab=vdd}
-N 160 -880 360 -880 {lab=vdd}
+N -300 -880 360 -880 {lab=vdd}
 N 360 -880 400 -880 {lab=vdd}
 N 400 -880 880 -880 {lab=vdd}
 N 880 -880 920 -880 {lab=vdd}
+N 920 -880 1280 -880 {lab=vdd}
+N 1280 -880 1320 -880 {lab=vdd}
+N 1320 -880 1560 -880 {lab=vdd}
+N 1560 -880 1600 -880 {lab=vdd}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 -680 0 1 {name=XMB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {takes 50 uA from bias} -140 -690 0 1 0.2 0.2 {}
-N -300 -740 -60 -740 {lab=ib}
-N -60 -740 0 -740 {lab=ib}
-N -60 -740 -60 -710 {lab=ib}
-N 0 -740 0 -680 {lab=ib}
-N -20 -680 0 -680 {lab=ib}
-N 0 -680 80 -680 {lab=ib}
-N -60 -650 -60 -600 {lab=vss}
-N -60 -680 -100 -680 {lab=vss}
-N -100 -680 -100 -600 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -680 0 0 {name=XMM l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror into the pmos diode} 215 -665 0 0 0.2 0.2 {}
-N 120 -650 120 -600 {lab=vss}
-N 120 -680 160 -680 {lab=vss}
-N 160 -680 160 -600 {lab=vss}
-N -100 -600 -60 -600 {lab=vss}
-N -60 -600 120 -600 {lab=vss}
-N 120 -600 160 -600 {lab=vss}
-C {lab_pin.sym} -100 -600 0 0 {name=l1 sig_type=std_logic lab=vss}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=XMD l=0.13u w=3.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1/60 of xmp: 50 uA sets 3 mA} 50 -830 0 1 0.2 0.2 {}
-N 120 -830 120 -880 {lab=vdd}
-N 120 -800 160 -800 {lab=vdd}
-N 160 -800 160 -880 {lab=vdd}
-N 80 -800 60 -800 {lab=pd}
-N 60 -800 60 -760 {lab=pd}
-N 60 -760 120 -760 {lab=pd}
-N 120 -770 120 -760 {lab=pd}
-N 120 -760 120 -740 {lab=pd}
-N 120 -740 120 -710 {lab=pd}
-N 120 -740 220 -740 {lab=pd}
-C {lab_wire.sym} 180 -740 0 0 {name=l2 sig_type=std_logic lab=pd}
-
+N -300 -740 220 -740 {lab=ib}
 C {sg13g2_pr/rppd.sym} 250 -740 3 0 {name=XRGP w=0.5u l=770u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {400 kohm, corner 80 kHz
+T {pmos gate bias from the gm servo,
+400 kohm, corner 80 kHz
 so gm is flat from 1 MHz up} 215 -715 0 0 0.2 0.2 {}
 N 280 -740 360 -740 {lab=gp}
 N 360 -740 480 -740 {lab=gp}
@@ -93,13 +62,55 @@ rfin at the nmos vgs} 725 -545 0 1 0.2 0.2 {}
 N 740 -620 880 -620 {lab=op}
 N 740 -620 740 -550 {lab=op}
 N 740 -490 740 -420 {lab=rfin}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -420 0 0 {name=XMN l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate dc-coupled, 30 uA/um keeps c_gd small} 820 -400 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -420 0 0 {name=XMN l=0.13u w=75u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same density as the servo replica} 820 -400 0 1 0.2 0.2 {}
 N 880 -390 880 -340 {lab=vss}
 N 880 -420 920 -420 {lab=vss}
 N 920 -420 920 -340 {lab=vss}
 N 880 -340 920 -340 {lab=vss}
 C {lab_pin.sym} 920 -340 0 1 {name=l5 sig_type=std_logic lab=vss}
+
+C {sg13g2_pr/rppd.sym} 1180 -740 3 0 {name=XRGL w=0.5u l=770u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {dc bias, corner near 230 khz} 1150 -715 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1150 -740 0 0 {name=l1 sig_type=std_logic lab=ib}
+N 1210 -740 1280 -740 {lab=gl}
+N 1280 -740 1360 -740 {lab=gl}
+N 1360 -740 1520 -740 {lab=gl}
+C {lab_wire.sym} 1460 -740 0 0 {name=l2 sig_type=std_logic lab=gl}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -820 0 0 {name=XMEL l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load off when disabled} 1350 -830 0 0 0.2 0.2 {}
+N 1280 -790 1280 -740 {lab=gl}
+N 1280 -850 1280 -880 {lab=vdd}
+N 1280 -820 1320 -820 {lab=vdd}
+N 1320 -820 1320 -880 {lab=vdd}
+N 1220 -820 1240 -820 {lab=en}
+C {lab_pin.sym} 1220 -820 0 0 {name=l33 sig_type=std_logic lab=en}
+C {sg13g2_pr/cap_cmim.sym} 1360 -680 2 0 {name=XCGL model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
+T {ac-couples the load pmos gate} 1380 -665 0 0 0.2 0.2 {}
+N 1360 -740 1360 -710 {lab=gl}
+N 1360 -650 1360 -560 {lab=op}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -740 0 0 {name=XLP l=0.13u w=66u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {third of xmp} 1640 -760 0 0 0.2 0.2 {}
+N 1560 -770 1560 -880 {lab=vdd}
+N 1560 -740 1600 -740 {lab=vdd}
+N 1600 -740 1600 -880 {lab=vdd}
+N 1100 -560 1360 -560 {lab=op}
+N 1360 -560 1560 -560 {lab=op}
+N 1560 -710 1560 -560 {lab=op}
+N 1560 -560 1560 -480 {lab=op}
+N 1560 -480 1560 -450 {lab=op}
+T {voltage gain near 2, flat to 1.3 ghz} 1640 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -420 0 0 {name=XLN l=0.13u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {third of xmn, diode} 1640 -440 0 0 0.2 0.2 {}
+N 1520 -420 1500 -420 {lab=op}
+N 1500 -420 1500 -480 {lab=op}
+N 1500 -480 1560 -480 {lab=op}
+N 1560 -390 1560 -340 {lab=vss}
+N 1560 -420 1600 -420 {lab=vss}
+N 1600 -420 1600 -340 {lab=vss}
+N 1560 -340 1600 -340 {lab=vss}
+C {lab_pin.sym} 1600 -340 0 1 {name=l34 sig_type=std_logic lab=vss}
 
 N -300 -420 100 -420 {lab=rfin}
 N 100 -420 200 -420 {lab=rfin}
@@ -141,8 +152,9 @@ N 480 -60 600 -60 {lab=n0}
 C {lab_wire.sym} 540 -60 0 0 {name=l12 sig_type=std_logic lab=n0}
 T {in test mode path 0 conducts through the hold device only} 520 45 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=XMH l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hold on path 0, twice a switch since vhold drives it less} 690 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=XMH l=0.13u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold on path 0, matches the normal-mode
+path resistance with the 1/3 load} 690 -175 0 0 0.2 0.2 {}
 N 200 -240 600 -240 {lab=rfin}
 N 600 -240 600 -180 {lab=rfin}
 N 600 -120 600 -60 {lab=n0}
@@ -150,7 +162,7 @@ N 600 -150 640 -150 {lab=vss}
 C {lab_pin.sym} 640 -150 0 1 {name=l13 sig_type=std_logic lab=vss}
 N 540 -150 560 -150 {lab=hg}
 C {lab_pin.sym} 540 -150 0 0 {name=l14 sig_type=std_logic lab=hg}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -30 0 0 {name=XMHS l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -30 0 0 {name=XMHS l=0.13u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {shorts the path 0 r-c node, as wide as the hold} 790 -45 0 0 0.2 0.2 {}
 N 600 -60 700 -60 {lab=n0}
 N 700 0 700 20 {lab=op}

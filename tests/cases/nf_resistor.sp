@@ -1,4 +1,4 @@
-nf_resistor: resistor-only case with a known NF, printed as rx_noise prints its four quantities
+nf_resistor: resistor-only case with a known NF, printed as rx_noise prints its quantities
 * rf part: 50 ohm source into a 50 ohm input resistor, F_RF = 2
 vsrc src 0 dc 0 ac 1
 rs src in 50
@@ -10,6 +10,8 @@ ibb 0 b dc 0 ac 1
 rbb b 0 1k
 
 .control
+* an ideal 25% LO, so the mixer factor is 0.45
+echo "lo_duty = 0.25"
 ac lin 1 1.01e9 1.01e9
 let hi = mag(i(vprobe))
 echo "rf_current_per_emf = $&hi"

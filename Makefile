@@ -13,6 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 all: netlists ctrl
 
 include ctrl.mk
+include records.mk
 
 setup: $(VENV)/ok
 

@@ -122,3 +122,47 @@ Second review
      - `rx_twotone`, `rx_blocker` and the model comparison take the preselect netlist extracted
        in the same run, and fail when it is missing.
      - not built yet: the core is not drawn, and the case stands in `signoff/pending`
+
+Review of the revised plan
+--------------------------
+
+After the first cut the plan was revised (the blocker path, the bias that sets gm, the per-node
+blocker budget, the drawn core and the CI budget) and read again by a reviewer who had no part in
+it, with the first cut's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - A CI budget of 160 CPU-minutes is below what the locked rows need: about 7,400 ns of
+       whole-receiver transients at 2.2 CPU-minutes per 100 ns, about 220 CPU-minutes with the
+       block benches.
+     - risks CI
+     - A budget of 240 CPU-minutes on the 8-core machine, reached by trapezoidal integration and
+       transients as short as each row allows (`rx_twotone` 200 ns, `rx_blocker` 350 ns).
+     - the clean-clone `.ci/run` named in the README, with its per-bench table
+   * - DR14
+     - gm pinned to 1/R of rppd cannot hold 90 mS by itself, and a beta multiplier at
+       L = 0.13 um adds its own supply dependence, which reproduces the first cut's 76 mS at the
+       ss corners.
+     - blocks nf at ss_cold, degrades gain margin
+     - A servo in `bias` holds replicas of the LNTA nMOS, at its own length, density and output
+       DC, at gm = 2 / r_0 with r_0 an rppd resistor. The same servo sets the preselect's pMOS
+       bias.
+     - the project row `lnta_gm` on `lnta_ac`, and `rx_twotone` and `rx_noise` at ss_cold and
+       ss_hot, in the run named in the README
+   * - DR15
+     - R_F (C_F + C_BB) moves -20% to +22% over corners, so the TIA outputs carry 0.35 to
+       0.41 V of the 80 MHz blocker at ff_cold and the baseband nodes eat the mixer switches'
+       overdrive at ss_cold.
+     - degrades compression margin at ff_cold and ss_cold
+     - The baseband is budgeted per corner, and the blocker path is tabulated stage by stage at
+       tt and ss_cold (see the blocker path document).
+     - `rx_blocker` at ff_cold and ss_cold, and the `blocker_nodes` table in the blocker path
+       document

@@ -152,7 +152,7 @@ N 480 -60 600 -60 {lab=n0}
 C {lab_wire.sym} 540 -60 0 0 {name=l12 sig_type=std_logic lab=n0}
 T {in test mode path 0 conducts through the hold device only} 520 45 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=XMH l=0.13u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=XMH l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {hold on path 0, matches the normal-mode
 path resistance with the 1/3 load} 690 -175 0 0 0.2 0.2 {}
 N 200 -240 600 -240 {lab=rfin}
@@ -162,7 +162,7 @@ N 600 -150 640 -150 {lab=vss}
 C {lab_pin.sym} 640 -150 0 1 {name=l13 sig_type=std_logic lab=vss}
 N 540 -150 560 -150 {lab=hg}
 C {lab_pin.sym} 540 -150 0 0 {name=l14 sig_type=std_logic lab=hg}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -30 0 0 {name=XMHS l=0.13u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -30 0 0 {name=XMHS l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {shorts the path 0 r-c node, as wide as the hold} 790 -45 0 0 0.2 0.2 {}
 N 600 -60 700 -60 {lab=n0}
 N 700 0 700 20 {lab=op}

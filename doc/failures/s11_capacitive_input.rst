@@ -13,7 +13,8 @@ Attempts (`rx_multitone`):
 
 1. The redesigned receiver as it stands: -8.42 dB at tt, -7.49 dB at ss_hot.
 2. C_N from 6 to 5 pF, with the stronger OTA and mixer: -7.60 dB at tt, -7.15 dB at ss_hot.
-3. C_BB at 30 pF on top of attempt 2: the tt run of this attempt was stopped before it finished
-   and is not counted, so this row has two recorded attempts.
+3. Less capacitance at `rfin`: the LNTA pMOS back to 300 um and the hold device at `rfin` at
+   80 um (its partner at 200 um): -7.84 dB at ss_hot, 0.35 dB better than attempt 1, and the
+   test-mode error rose to 8.6% at tt.
 
 The capacitance at `rfin` has to come down, or be tuned out, before this row can close.

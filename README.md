@@ -23,7 +23,43 @@ The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bia
 
 ## Results
 
-Rows that are not met stand in `signoff/pending` with their figures. The results table of the clean-clone run of this commit is added below once that run has finished.
+Figures of the schematic (no layout is drawn yet) from the whole `signoff run signoff/dabris.toml` inside `.ci/run` on a clean clone of commit 519ca37, run on 8 cores with an empty HOME, which ended SIGNOFF OPEN. The worst corner is the one farthest toward the limit. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figures. The project's own rows follow the locked ones.
+
+| Row | Limit | tt | Worst corner | Mismatch | Status |
+|---|---|---|---|---|---|
+| gain | 26 dB min | 29.69 | 26.91 (ss_cold) |  | met |
+| flatness | -3 to 3 dB | 3.33 | 4.62 (ss_hot) |  | missed at ss_cold, ss_hot, tt |
+| s11 | -10 dB max | -8.43 | -7.52 (ss_hot) |  | missed at ff_cold, ss_cold, ss_hot, tt |
+| compression | 1 dB max | 0.752 | 4.58 (ss_cold) |  | missed at ss_cold, ss_hot |
+| nf | 6.5 dB max | 4.75 | 5.2 (ss_cold) |  | met |
+| testmode | 15 % max | 6.7 | 6.7 (tt) |  | met |
+| power | 56 mW max | 36.58 |  |  | met |
+| nf_stretch | 5 dB max | 4.75 |  |  | met, stretch, gates nothing |
+| compression_stretch | 1 dB max | 2.36 |  |  | missed at tt, stretch, gates nothing |
+| function_tt | 26 dB min | 29.69 |  |  | met |
+| function_q | 26 dB min | 29.71 | 27.21 (ss_cold) |  | met |
+| testmode_mismatch | 15 % max |  |  | 48.27 (8 samples) | missed at tt |
+| compression_mismatch | 1 dB max |  |  | 1.89 (4 samples) | missed at tt |
+| tia_dm_stability | 45 deg min | 68.06 | 66.10 (ss_hot) |  | met |
+| tia_cm_stability | 45 deg min | 74.99 | 70.19 (ff_cold) |  | met |
+| bias_startup | 1000 ns max | 0 | 13.12 (ss_cold) |  | met |
+| model_gain | 1 dB max | | | | not built yet |
+| logic_bench | 0 max | | | | not built yet |
+| logic_reset | 0 max | | | | not built yet |
+| logic_route | 0 max | | | | not built yet |
+| logic_setup | 0 ns min | | | | not built yet |
+| logic_hold | 0 ns min | | | | not built yet |
+| tia_startup | 50 mV max | 3.33 | 7.31 (ff_cold) |  | met |
+| lnta_gm | 90 mS min | 100.9 | 94.13 (ss_cold) |  | met |
+| atest_route | 5 mV max | 0.446 | 0.7 (ss_cold) |  | met |
+| atest_open | 5 mV max | 0.000267 | 0.000613 (ff_cold) |  | met |
+| lo_gap | 5 ps min | 15.01 | 7.37 (ff_cold) |  | met |
+| lo_duty | 20 to 25 % | 23.41 | 24.20 (ff_cold) |  | met |
+| lo_order | 1 min | 1 | 1 (tt) |  | met |
+| lo_stop | 50 mV max | 0.453 | 0.587 (ss_hot) |  | met |
+| lo_toggle | 1 min at 2.6 GHz |  | 1 (ss_hot) |  | met |
+
+The NF estimate refers the baseband noise through its own small-signal gain (`gain_est_db` of `rx_noise`), which in the same run reads 30.90 dB at tt against 29.69 dB from `rx_twotone`, 1.2 dB high, and 1.9, 3.2 and 0.8 dB high at ss_hot, ss_cold and ff_cold. Both planted faults were caught in that run (`rf_half` fails `function_tt`, `test_short_path1` fails `testmode`).
 
 ## Pins
 
@@ -82,6 +118,20 @@ The project needs the `signoff` command, which judges every row of the specifica
 Conversion gain is the differential output amplitude at the baseband tone over half the source EMF, computed in `dabris/post.py` from the saved nodes. S11 comes from the voltage at `rfin` and the current into it at each tone. Settling is read from a second 100 ns window 20 ns before the measured one, rather than from an extra window after it.
 
 The receiver transients use trapezoidal integration. On the first cut at tt, the 200 ns trapezoidal `rx_twotone` gave 27.4307 dB of gain and 3.2195 dB of flatness against 27.4223 and 3.2159 dB from the 300 ns gear run, and the 350 ns trapezoidal `rx_blocker` gave 3.6887 dB of compression (4.5438 dB at -5 dBm) against 3.6906 (4.5350) from the 500 ns gear run. One trapezoidal `rx_twotone` run took 435 CPU-seconds and one gear run 833, with six runs sharing the eight cores.
+
+Each ngspice run is single-threaded. signoff reports no CPU time per run, so the table gives the run counts of one whole `signoff run` (rows, samples and planted faults together) with the CPU time of one run measured on the same circuits with /usr/bin/time during development, with six to fifteen runs sharing the eight cores.
+
+| Bench | Runs | Simulated | CPU of one run | CPU of the bench |
+|---|---|---|---|---|
+| rx_blocker | 9 (four corners, four samples, -5 dBm at tt) | 350 ns | 970 s | 146 min |
+| rx_multitone | 4 | 500 ns | 1,070 to 1,440 s | 83 min |
+| pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 200 to 240 s | 58 min |
+| rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 340 to 700 s | 40 min |
+| lo_check | 8 (four corners, each also at 2.6 GHz) | 50 ns of the LO cells and their loads | 165 s | 22 min |
+| rx_noise | 4 | 12 ns of the LO cells, .ac and .noise | 70 s | 5 min |
+| tia_loop, tia_start, bias_start, lnta_ac, atest_check | 4 each | .ac, .op and supply ramps | 10 s or less | 2 min |
+
+`.ci/run` on a clean clone of commit 519ca37 with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 50.0 min of wall time and 313 CPU-minutes (18,682 s user, 110 s system) on 8 cores, against the plan's 240 CPU-minutes. That miss stands in `signoff/pending`.
 
 ## Drawn core
 

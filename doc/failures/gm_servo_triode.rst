@@ -10,5 +10,5 @@ derived from it gave a test-mode conductance of 16 mS at tt instead of about 40 
 
 The replica loads now follow the LNTA's own pMOS to nMOS ratio (20 um against 7.5 um), the step
 is about 40 mV (50 uA through 800 ohm) and k is 1. At the gm that the LNTA needs the replica
-drain stays at the LNTA output's own DC level. LNTA gm is 96 to 110 mS over the four sign-off
-corners in `lnta_ac` runs of the redesigned circuit.
+drain stays at the LNTA output's own DC level. LNTA gm is 94 to 108 mS over the four sign-off
+corners in `lnta_ac` in the clean-clone run of 519ca37.

@@ -137,8 +137,8 @@ N 880 990 880 1240 {lab=vss}
 N 880 560 880 930 {lab=n1}
 C {lab_pin.sym} 840 960 0 0 {name=l9 sig_type=std_logic lab=enb}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 470 0 0 {name=XLK l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {k = 1: servo holds gm_replica = (1 + k)/r_0} 1820 465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 470 0 0 {name=XLK l=1u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+T {k = 1: servo holds gm of the 4 replicas = (1 + k)/r_0} 1820 465 0 0 0.2 0.2 {}
 N 1680 440 1680 0 {lab=vdd}
 N 1680 440 1680 470 {lab=vdd}
 N 1600 250 1600 470 {lab=pg}
@@ -147,8 +147,9 @@ N 1680 500 1760 500 {lab=ib_lnta}
 N 1760 500 2170 500 {lab=ib_lnta}
 N 2170 500 2200 500 {lab=ib_lnta}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 590 0 0 {name=XLI0 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {i_0 through r_0 sets the 40 mV step} 1700 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 590 0 0 {name=XLI0 l=1u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+T {i_0, 12 units, through r_0 sets an 88 mV step at tt,
+twice the first servo's, so mismatch moves gm less} 1700 640 0 0 0.2 0.2 {}
 N 1680 540 1680 560 {lab=vdd}
 N 1680 560 1680 590 {lab=vdd}
 C {lab_pin.sym} 1680 540 0 0 {name=l10 sig_type=std_logic lab=vdd}
@@ -158,8 +159,9 @@ N 1680 620 1760 620 {lab=vgb}
 N 1760 620 1980 620 {lab=vgb}
 C {lab_wire.sym} 1900 620 0 0 {name=l18 sig_type=std_logic lab=vgb}
 
-C {sg13g2_pr/rppd.sym} 1760 560 0 0 {name=XRL w=1u l=3.05u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {r_0 800 ohm, gm tracks 1/r of rppd} 1850 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1760 560 0 0 {name=XRL w=2u l=0.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {r_0 145 ohm, 2 um wide against its mismatch;
+gm tracks 1/r of rppd} 1850 525 0 0 0.2 0.2 {}
 N 1760 500 1760 530 {lab=ib_lnta}
 N 1760 590 1760 620 {lab=vgb}
 

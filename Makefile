@@ -4,6 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/dabris.toml
 VENV := build/venv
 PYPACKAGES := numpy scipy scikit-rf pytest
+# four ngspice runs at once: eight on this machine's eight cores cost each run about twice the
+# CPU time of a run alone
+JOBS ?= 4
 
 # the benches' post scripts run python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -39,11 +42,11 @@ typical: setup netlists ctrl
 	signoff sim $(CONFIG) rx_twotone --corner tt --samples 0
 
 signoff: setup netlists ctrl
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 # what CI runs: unit tests, then the whole sign-off, then the open items
 check: test
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

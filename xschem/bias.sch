@@ -148,7 +148,7 @@ N 1760 500 2170 500 {lab=ib_lnta}
 N 2170 500 2200 500 {lab=ib_lnta}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 590 0 0 {name=XLI0 l=1u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
-T {i_0, 12 units, through r_0 sets an 88 mV step at tt,
+T {i_0, 12 units, through r_0 sets a 93 mV step at tt,
 twice the first servo's, so mismatch moves gm less} 1700 640 0 0 0.2 0.2 {}
 N 1680 540 1680 560 {lab=vdd}
 N 1680 560 1680 590 {lab=vdd}
@@ -159,8 +159,8 @@ N 1680 620 1760 620 {lab=vgb}
 N 1760 620 1980 620 {lab=vgb}
 C {lab_wire.sym} 1900 620 0 0 {name=l18 sig_type=std_logic lab=vgb}
 
-C {sg13g2_pr/rppd.sym} 1760 560 0 0 {name=XRL w=2u l=0.85u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {r_0 145 ohm, 2 um wide against its mismatch;
+C {sg13g2_pr/rppd.sym} 1760 560 0 0 {name=XRL w=2u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {r_0 150 ohm, 2 um wide against its mismatch;
 gm tracks 1/r of rppd} 1850 525 0 0 0.2 0.2 {}
 N 1760 500 1760 530 {lab=ib_lnta}
 N 1760 590 1760 620 {lab=vgb}
@@ -203,8 +203,9 @@ N 1600 950 1640 950 {lab=pg}
 N 1680 980 1900 980 {lab=vzg}
 N 1900 980 2200 980 {lab=vzg}
 
-C {sg13g2_pr/rppd.sym} 1900 1040 0 0 {name=XRZ w=1u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.35 V above the replica at 50 uA} 1880 1045 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 1040 0 0 {name=XRZ w=1u l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.34 V above the replica at 50 uA, so no
+switch gate passes 1.65 V at ff_cold} 1880 1045 0 1 0.2 0.2 {}
 N 1900 980 1900 1010 {lab=vzg}
 N 1900 1070 1900 1090 {lab=zd}
 N 1900 1090 1900 1130 {lab=zd}

@@ -21,6 +21,6 @@ overdrive is nearly gone, so the short opens and the test-mode conductance falls
 Fix
 ---
 
-The servo itself, which now holds `rfin` within 0.645 to 0.695 V over seeds 1 to 16 in the same
+The servo itself, which now holds `rfin` within 0.638 to 0.686 V over seeds 1 to 16 in the same
 sweep. The hold devices are unchanged. The figures of record are those of the run named in the
 README.

@@ -36,12 +36,13 @@ In the first cut the preselect itself compressed. Its output `op` swung 0.3 V, w
 the off notch switches on and changed its loading near the LO, so the wanted tone at `rfin` fell
 by 2.9 dB at tt once the blocker was on. With the third-size diode load at `op` (voltage gain near
 2) and C_N of 6 pF, `op` carries about 0.12 V and the wanted tone at `rfin` moves by 0.2 dB or
-less at tt and ss_cold. At tt the receiver now compresses by 0.75 dB.
+less at tt and ss_cold. At tt the receiver now compresses by 0.76 dB.
 
-At ss_cold the loss has moved downstream. The LNTA output carries 0.29 V of blocker against a
+At ss_cold the loss has moved downstream. The LNTA output carries 0.30 V of blocker against a
 budget of 0.15 V, and the mixer switches, whose channel sits at the 0.3 V baseband level, lose
-their overdrive at the blocker's peaks, so the wanted tone at the baseband nodes falls by about
-3 dB and the output by 4.6 dB. The attempts to close this are recorded in
+their overdrive at the blocker's peaks, so the wanted tone at the baseband nodes falls by 1.9 to
+4.7 dB and the output by 5.2 dB. The gm servo holds the LNTA's gm at 104 mS there (94 mS before
+its four-unit replicas), which raised the gain at ss_cold and the blocker at `rfx` with it. The attempts to close this are recorded in
 `doc/failures/compression_slow_cold.rst`.
 
 .. include:: blocker_table.rst

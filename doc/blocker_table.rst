@@ -1,4 +1,4 @@
-Blocker path, commit 02b21b6
+Blocker path, commit 4869eec
 ============================
 
 Written by `python3 -m dabris.blocker_table` from the `blocker_nodes` bench. The wanted tone is -40 dBm at LO+10 MHz and the blocker -8 dBm at LO+80 MHz, switched on at 200 ns. Levels are peak amplitudes at the tone's own frequency, at RF for rfin, op and rfx and at baseband for the rest.
@@ -16,64 +16,64 @@ tt
      - Wanted tone with the blocker on (dB change)
    * - rfin
      - 80.3
-     - 3.232
+     - 3.231
      - 0.19
-     - -0.15
+     - -0.14
    * - preselect output op
-     - 123.2
-     - 6.776
-     - 6.62
-     - -0.37
+     - 123.6
+     - 6.815
+     - 6.67
+     - -0.35
    * - LNTA output rfx
-     - 205.6
-     - 5.694
-     - 5.11
-     - +0.26
+     - 206.7
+     - 5.730
+     - 5.16
+     - +0.27
    * - baseband node bb_ip
-     - 91.3
-     - 1.655
-     - -5.62
-     - +2.59
+     - 91.9
+     - 1.669
+     - -5.55
+     - +2.68
    * - baseband node bb_in
-     - 91.6
-     - 1.658
-     - -5.61
+     - 92.2
+     - 1.671
+     - -5.54
      - +3.12
    * - baseband node bb_qp
-     - 91.8
-     - 1.660
-     - -5.60
-     - +2.95
+     - 92.2
+     - 1.670
+     - -5.55
+     - +2.94
    * - baseband node bb_qn
-     - 91.9
-     - 1.659
-     - -5.60
-     - +2.81
+     - 92.3
+     - 1.669
+     - -5.55
+     - +2.91
    * - TIA output out_ip
-     - 310.7
-     - 48.220
-     - 23.66
-     - -0.75
+     - 312.0
+     - 48.605
+     - 23.73
+     - -0.76
    * - TIA output out_in
-     - 310.7
-     - 48.220
-     - 23.66
-     - -0.75
+     - 312.0
+     - 48.605
+     - 23.73
+     - -0.76
    * - TIA output out_qp
-     - 311.5
-     - 48.310
-     - 23.68
-     - -0.76
-   * - TIA output out_qn
-     - 311.5
-     - 48.311
-     - 23.68
-     - -0.76
-   * - I output, differential
-     - 621.4
-     - 96.440
-     - 29.69
+     - 312.4
+     - 48.601
+     - 23.73
      - -0.75
+   * - TIA output out_qn
+     - 312.5
+     - 48.601
+     - 23.73
+     - -0.75
+   * - I output, differential
+     - 623.9
+     - 97.209
+     - 29.75
+     - -0.76
 
 ss_cold
 -------
@@ -87,62 +87,62 @@ ss_cold
      - Wanted tone from half the EMF (dB)
      - Wanted tone with the blocker on (dB change)
    * - rfin
-     - 87.3
-     - 3.034
-     - -0.36
-     - -0.08
+     - 87.7
+     - 2.995
+     - -0.47
+     - +0.03
    * - preselect output op
-     - 118.3
-     - 6.445
-     - 6.18
-     - -0.46
+     - 125.2
+     - 6.394
+     - 6.12
+     - -0.42
    * - LNTA output rfx
-     - 291.0
-     - 8.818
-     - 8.91
-     - +0.77
+     - 297.9
+     - 9.181
+     - 9.26
+     - +0.48
    * - baseband node bb_ip
-     - 53.4
-     - 1.655
-     - -5.62
-     - -2.96
+     - 54.0
+     - 1.747
+     - -5.15
+     - -3.62
    * - baseband node bb_in
-     - 53.5
-     - 1.659
-     - -5.60
-     - -2.46
+     - 54.0
+     - 1.751
+     - -5.13
+     - -2.84
    * - baseband node bb_qp
-     - 55.5
-     - 1.714
-     - -5.32
-     - -4.03
+     - 56.0
+     - 1.809
+     - -4.85
+     - -4.68
    * - baseband node bb_qn
-     - 55.5
-     - 1.713
-     - -5.33
-     - -1.46
+     - 56.0
+     - 1.809
+     - -4.85
+     - -1.92
    * - TIA output out_ip
-     - 144.3
-     - 35.037
-     - 20.89
-     - -4.61
+     - 145.5
+     - 36.988
+     - 21.36
+     - -5.19
    * - TIA output out_in
-     - 144.3
-     - 35.037
-     - 20.89
-     - -4.59
+     - 145.5
+     - 36.988
+     - 21.36
+     - -5.17
    * - TIA output out_qp
-     - 148.6
-     - 36.231
-     - 21.18
-     - -4.67
+     - 149.7
+     - 38.258
+     - 21.65
+     - -5.24
    * - TIA output out_qn
-     - 148.5
-     - 36.231
-     - 21.18
-     - -4.69
+     - 149.7
+     - 38.258
+     - 21.65
+     - -5.26
    * - I output, differential
-     - 288.5
-     - 70.073
-     - 26.91
-     - -4.60
+     - 291.0
+     - 73.975
+     - 27.38
+     - -5.18

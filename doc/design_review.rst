@@ -153,10 +153,11 @@ it, with the first cut's measured figures.
        ss corners.
      - blocks nf at ss_cold, degrades gain margin
      - A servo in `bias` holds replicas of the LNTA nMOS, at its own length, density and output
-       DC, at gm = 2 / r_0 with r_0 an rppd resistor. The same servo sets the preselect's pMOS
-       bias.
-     - the project row `lnta_gm` on `lnta_ac`, and `rx_twotone` and `rx_noise` at ss_cold and
-       ss_hot, in the run named in the README
+       DC, at gm = 2 / r_0 with r_0 an rppd resistor. Each replica and mirror is four separate
+       unit devices, because the kit draws one channel-length error per device. The same servo
+       sets the preselect's pMOS bias.
+     - the project rows `lnta_gm` and `lnta_gm_mismatch` on `lnta_ac`, and `rx_twotone` and
+       `rx_noise` at ss_cold and ss_hot, in the run named in the README
    * - DR15
      - R_F (C_F + C_BB) moves -20% to +22% over corners, so the TIA outputs carry 0.35 to
        0.41 V of the 80 MHz blocker at ff_cold and the baseband nodes eat the mixer switches'

@@ -171,12 +171,11 @@ def noise_factor(total_output_noise_v2, source_output_noise_v2):
 def nf_combined_db(f_rf, f_bb):
     """Receiver noise figure in dB from an RF part and a baseband part.
 
-    f_rf is the noise factor (linear, at least one) of the RF path from a
-    .noise run with the mixer switches held on as their on-resistance.
-    f_bb is the baseband contribution (linear, at least zero) already
-    referred to the input through the 0.45 factor, so that
-    F = (pi^2 / 8) f_rf + f_bb, where pi^2 / 8 accounts for noise folding
-    in the 25% four-path mixer.
+    f_rf is the noise factor (linear, at least one) of the RF path up to
+    the mixer input. f_bb is the baseband contribution (linear, at least
+    zero) already referred to the input through the conversion gain, so
+    that F = (pi^2 / 8) f_rf + f_bb, where pi^2 / 8 accounts for noise
+    folding in the 25% four-path mixer.
     """
     _finite("noise factors", [f_rf, f_bb])
     if f_rf < 1 - 1e-9:
@@ -186,16 +185,20 @@ def nf_combined_db(f_rf, f_bb):
     return 10 * math.log10(FOLDING * f_rf + f_bb)
 
 
-def mixer_factor(duty):
-    """Differential baseband current of one channel per unit RF current, (2/pi) sin(pi D).
+def mixer_factor(bb_current, rf_current):
+    """Differential baseband current of one channel per unit RF current into the mixer.
 
-    duty is the fraction of the LO period that one switch conducts. Four 25% phases give
-    0.450; while no switch conducts the RF current is lost, so a shorter pulse gives less.
+    Both are peak amplitudes at their own tone, the RF current at LO+f and the
+    baseband current at f. Four ideal 25% phases give 0.450. A result of one or
+    more means the arguments were swapped.
     """
-    _finite("duty", duty)
-    if not 0 < duty <= 0.5:
-        raise MeasureError(f"duty {duty} is outside (0, 0.5]")
-    return 2 / math.pi * math.sin(math.pi * duty)
+    _finite("currents", [bb_current, rf_current])
+    if not rf_current > 0 or not bb_current > 0:
+        raise MeasureError(f"currents must be positive, not {bb_current} and {rf_current}")
+    factor = bb_current / rf_current
+    if factor >= 1:
+        raise MeasureError(f"mixer factor {factor:.6g} is not below one; baseband and RF current swapped?")
+    return float(factor)
 
 
 def settle_db(a_db, b_db):

@@ -145,19 +145,31 @@ def _kelvin():
         raise MeasureError("SIGNOFF_TEMP is not set to a number") from None
 
 
-def noise(folder, vdd, kelvin=None):
-    """NF estimate: F = (pi^2/8) F_RF + F_BB, F_BB referred to the source through m(D) i_rf |Z_T|.
+# the small-signal runs must give the transient's RF current back through the translated impedances
+STAND_IN_DB = 0.1
 
-    m(D) is the mixer's conversion factor at the LO duty that the deck measured on its own
-    divider and drivers.
+
+def noise(folder, vdd, kelvin=None):
+    """NF estimate: F = (pi^2/8) F_RF + F_BB, F_BB referred to the source through the conversion gain.
+
+    The gain is 2 m i_rf |Z_T|, with the RF current i_rf into the mixer and the mixer factor m
+    from the deck's transient with the LO running, and Z_T the TIA's transimpedance from its
+    own input current.
     """
     kelvin = _kelvin() if kelvin is None else kelvin
     source = 4 * BOLTZMANN * kelvin * SOURCE_OHM
-    f_rf = measure.noise_factor(logged(folder, "rf_inoise_v2"), source)
-    factor = measure.mixer_factor(logged(folder, "lo_duty"))
-    gain = factor * logged(folder, "rf_current_per_emf") * logged(folder, "bb_zt_ohm")
+    notch = logged(folder, "notch_ohm")
+    if not notch > 0:
+        raise MeasureError(f"translated resistance of the notch paths is {notch} ohm, not positive")
+    rf = logged(folder, "rf_current_per_emf")
+    factor = measure.mixer_factor(logged(folder, "bb_current_per_emf"), rf)
+    rf_ac = logged(folder, "rf_current_ac_per_emf")
+    if not rf_ac > 0 or abs(20 * np.log10(rf_ac / rf)) > STAND_IN_DB:
+        raise MeasureError(f"RF current per EMF is {rf_ac} in the small-signal run against {rf} in the transient")
+    gain = factor * rf * logged(folder, "bb_zt_ohm")
     if not gain > 0:
-        raise MeasureError(f"conversion gain {gain} from the noise runs is not positive")
+        raise MeasureError(f"conversion gain {gain} is not positive")
+    f_rf = measure.noise_factor(logged(folder, "rf_inoise_v2"), source)
     f_bb = logged(folder, "bb_onoise_v2") / (source * gain ** 2)
     return {"nf_rf_db": 10 * np.log10(f_rf), "nf_db": measure.nf_combined_db(f_rf, f_bb),
             "gain_est_db": 20 * np.log10(2 * gain), "mixer_factor": factor}

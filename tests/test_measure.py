@@ -294,12 +294,16 @@ def test_time_running_backwards(tmp_path):
 
 # mixer factor
 
-@pytest.mark.parametrize("duty, factor", [(0.25, 0.4502), (0.2, 0.3742), (0.5, 0.6366)])
-def test_mixer_factor(duty, factor):
-    assert measure.mixer_factor(duty) == pytest.approx(factor, abs=1e-4)
+def test_mixer_factor():
+    assert measure.mixer_factor(4.502e-3, 0.01) == pytest.approx(0.4502, abs=1e-4)
 
 
-@pytest.mark.parametrize("duty", [0.0, -0.25, 0.75, float("nan")])
-def test_mixer_factor_rejects_bad_duty(duty):
+def test_mixer_factor_with_swapped_currents_fails():
     with pytest.raises(measure.MeasureError):
-        measure.mixer_factor(duty)
+        measure.mixer_factor(0.01, 4.502e-3)
+
+
+@pytest.mark.parametrize("bb, rf", [(0.0, 0.01), (4.5e-3, 0.0), (4.5e-3, -0.01), (float("nan"), 0.01)])
+def test_mixer_factor_rejects_bad_currents(bb, rf):
+    with pytest.raises(measure.MeasureError):
+        measure.mixer_factor(bb, rf)

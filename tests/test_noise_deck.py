@@ -10,12 +10,24 @@ from dabris.measure import MeasureError
 
 CASE = Path(__file__).parent / "cases" / "nf_resistor.sp"
 KELVIN = 300.15  # ngspice's default 27 C
+EMF = 6.3246e-3
 
 
-def expected_nf_db():
-    # F_RF = 2 (source and input resistor alike); current per EMF 1/100 A/V; Z_T = 1 kohm
-    # F_BB = 4kT 1k / (4kT 50 (0.45 * 0.01 * 1000)^2) = 20 / 20.25
-    return 10 * math.log10(math.pi ** 2 / 8 * 2 + 20 / 20.25)
+def parallel(a, b):
+    return a * b / (a + b)
+
+
+def expected():
+    # every resistor is at one temperature, so the noise at the input node is 4kT Re(Z) of the node
+    path = 100 + 1 / (2j * math.pi * 1.01e9 * 1e-12)
+    load = parallel(100, parallel(1000, path) + 100)
+    transfer = load / (50 + load)
+    f_rf = parallel(50, load).real / (50 * abs(transfer) ** 2)
+    rf = 0.01 * abs(transfer)
+    bb = 20e-6 / EMF
+    f_bb = 1000 / (50 * (bb * 1000) ** 2)
+    return {"nf_rf_db": 10 * math.log10(f_rf), "nf_db": 10 * math.log10(math.pi ** 2 / 8 * f_rf + f_bb),
+            "gain_est_db": 20 * math.log10(2 * bb * 1000), "mixer_factor": bb / rf}
 
 
 @pytest.fixture(scope="module")
@@ -29,11 +41,22 @@ def folder(tmp_path_factory):
     return here
 
 
+def edited(folder, tmp_path, old, new):
+    text = (folder / "run.log").read_text()
+    assert old in text
+    (tmp_path / "run.log").write_text(text.replace(old, new))
+    return tmp_path
+
+
 def test_known_nf(folder):
     figures = post.noise(folder, 1.2, kelvin=KELVIN)
-    assert figures["nf_rf_db"] == pytest.approx(10 * math.log10(2), abs=0.01)
-    assert figures["nf_db"] == pytest.approx(expected_nf_db(), abs=0.01)
-    assert figures["gain_est_db"] == pytest.approx(20 * math.log10(9.0), abs=0.01)
+    for name, value in expected().items():
+        assert figures[name] == pytest.approx(value, abs=0.01 if name.endswith("_db") else 0.002), name
+
+
+def test_notch_recovered(folder):
+    assert post.logged(folder, "notch_ohm") == pytest.approx(100, rel=0.002)
+    assert post.logged(folder, "notch_f") == pytest.approx(1e-12, rel=0.002)
 
 
 def test_missing_log(tmp_path):
@@ -42,14 +65,29 @@ def test_missing_log(tmp_path):
 
 
 def test_garbled_figure(folder, tmp_path):
+    with pytest.raises(MeasureError):
+        post.noise(edited(folder, tmp_path, "bb_zt_ohm = ", "bb_zt_ohm = x"), 1.2, kelvin=KELVIN)
+
+
+def test_missing_bb_current(folder, tmp_path):
+    with pytest.raises(MeasureError):
+        post.noise(edited(folder, tmp_path, "bb_current_per_emf = ", "bb_current = "), 1.2, kelvin=KELVIN)
+
+
+def test_swapped_currents(folder, tmp_path):
     text = (folder / "run.log").read_text()
-    (tmp_path / "run.log").write_text(text.replace("bb_zt_ohm = ", "bb_zt_ohm = x"))
+    swapped = text.replace("rf_current_per_emf", "swap").replace("bb_current_per_emf", "rf_current_per_emf")
+    (tmp_path / "run.log").write_text(swapped.replace("swap", "bb_current_per_emf"))
     with pytest.raises(MeasureError):
         post.noise(tmp_path, 1.2, kelvin=KELVIN)
 
 
-def test_missing_duty(folder, tmp_path):
-    text = (folder / "run.log").read_text()
-    (tmp_path / "run.log").write_text(text.replace("lo_duty = 0.25", ""))
+def test_stand_ins_off_the_transient(folder, tmp_path):
     with pytest.raises(MeasureError):
-        post.noise(tmp_path, 1.2, kelvin=KELVIN)
+        post.noise(edited(folder, tmp_path, "rf_current_ac_per_emf = 0.00", "rf_current_ac_per_emf = 0.000"),
+                   1.2, kelvin=KELVIN)
+
+
+def test_negative_notch(folder, tmp_path):
+    with pytest.raises(MeasureError):
+        post.noise(edited(folder, tmp_path, "notch_ohm = ", "notch_ohm = -"), 1.2, kelvin=KELVIN)

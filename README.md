@@ -59,7 +59,7 @@ Figures of the schematic (no layout is drawn yet) from the whole `signoff run si
 | lo_stop | 50 mV max | 0.453 | 0.587 (ss_hot) |  | met |
 | lo_toggle | 1 min at 2.6 GHz |  | 1 (ss_hot) |  | met |
 
-The NF estimate refers the baseband noise through its own small-signal gain (`gain_est_db` of `rx_noise`), which in the same run reads 30.90 dB at tt against 29.69 dB from `rx_twotone`, 1.2 dB high, and 1.9, 3.2 and 0.8 dB high at ss_hot, ss_cold and ff_cold. Both planted faults were caught in that run (`rf_half` fails `function_tt`, `test_short_path1` fails `testmode`).
+The NF figures in the table come from the first estimate, which held the notch paths open and referred the baseband noise through a small-signal gain 0.8 to 3.2 dB above the transient one. From commit 4475353 on, `rx_noise` shows the notch paths and the mixer input by their translated impedance and refers the baseband noise through the conversion of a transient with the LO running. On the circuits of commit 7c38222 it reads 5.49 dB at tt, 5.89 at ss_hot, 6.36 at ss_cold and 5.74 at ff_cold, so `nf` is met and `nf_stretch` is missed, and `gain_est_db` is within 0.06 dB of the `rx_twotone` gain at every corner. Both planted faults were caught in that run (`rf_half` fails `function_tt`, `test_short_path1` fails `testmode`).
 
 ## Pins
 
@@ -105,7 +105,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | rx_twotone | whole receiver, tones at LO+10 and LO+30 MHz, mode loaded through the serial pins, 200 ns | gain_db, gain_q_db, flat_db, power_mw, settle_db |
 | rx_multitone | whole receiver, six tones from LO-15 to LO+12.5 MHz, 400 ns window after 100 ns | s11_db (worst of six) |
 | rx_blocker | whole receiver, wanted tone alone, then the blocker at LO+80 MHz (`pblk_dbm`) from 200 ns, 350 ns | comp_db, settle_db |
-| rx_noise | LO duty from a short run of the divider and drivers, then .noise of the RF part at LO+10 MHz with mixer path 0 held on, and of the TIA at 10 MHz | nf_db (estimate), gain_est_db, mixer_factor |
+| rx_noise | 140 ns of the RF cells, LO and mixer with a tone at LO+10 MHz, the TIA inputs shown by their 10 MHz impedance, then .noise of the RF part at LO+10 MHz with the notch paths and the mixer input shown by their translated impedance from that run, and of the TIA at 10 MHz | nf_db (estimate), nf_rf_db, gain_est_db, mixer_factor |
 | pre_test | bias, disabled LNTA, preselect and LO generation: .ac at 1 MHz in test mode, transient at LO+300 MHz in normal mode | g_err_pct, g_norm_ms, vg_peak_v |
 | tia_loop | Middlebrook loop gain of the differential and common-mode loops with the mixer | pm_dm_deg, pm_cm_deg, f0_mhz, q |
 | tia_start | supply ramp of bias and both TIAs | cm_err_mv |
@@ -128,7 +128,7 @@ Each ngspice run is single-threaded. signoff reports no CPU time per run, so the
 | pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 200 to 240 s | 58 min |
 | rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 340 to 700 s | 40 min |
 | lo_check | 8 (four corners, each also at 2.6 GHz) | 50 ns of the LO cells and their loads | 165 s | 22 min |
-| rx_noise | 4 | 12 ns of the LO cells, .ac and .noise | 70 s | 5 min |
+| rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 205 to 240 s | 15 min |
 | tia_loop, tia_start, bias_start, lnta_ac, atest_check | 4 each | .ac, .op and supply ramps | 10 s or less | 2 min |
 
 `.ci/run` on a clean clone of commit 519ca37 with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 50.0 min of wall time and 313 CPU-minutes (18,682 s user, 110 s system) on 8 cores, against the plan's 240 CPU-minutes. That miss stands in `signoff/pending`.

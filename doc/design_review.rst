@@ -55,13 +55,15 @@ Plan review
      - A single `.noise` run cannot give the NF of a commutated receiver: with all switches on
        the differential gain is zero, with one on it is 2.2 times too high.
      - blocks nf
-     - Two runs, RF at LO+10 MHz with one mixer path held on and baseband at 10 MHz, combined as
-       F = (pi^2/8) F_RF + F_BB with F_BB referred through 0.45 i_rf Z_T.
+     - Two runs, RF at LO+10 MHz and baseband at 10 MHz, combined as F = (pi^2/8) F_RF + F_BB.
+       In the RF run the notch paths and the mixer input are shown by their translated
+       impedance from a 140 ns transient of the RF cells with the LO running, and F_BB is
+       referred through m i_rf Z_T with m and i_rf from that transient.
      - `rx_noise`, and the known-answer resistor deck in `tests/test_noise_deck.py`
    * - DR7
      - Notch switch gates biased at the channel's own DC get about 0.65 V of drive at ss_cold.
      - blocks compression at ss_cold
-     - Gate bias `vzg` about 0.35 V above the channel from a replica in `bias`, no gate above
+     - Gate bias `vzg` about 0.34 V above the channel from a replica in `bias`, no gate above
        1.65 V at ff_cold.
      - `rx_blocker` at ss_cold, `vg_peak_v` printed by `pre_test`
    * - DR8

@@ -19,7 +19,7 @@ DABRIS is the current-mode input of the sub-GHz channel of a small-cell base-sta
 
 Every block is transistors on the kit's sg13_lv MOS, rppd and cap_cmim, with the kit's `cparasitic` as estimated wire load. The leaf cells are xschem schematics in `xschem/`, drawn with wires and with repeated structures as subcells, and netlisted by the build. `spice/tia.spice` and `spice/dabris_rx.spice` are the hand-written levels above them. The controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through `d_cosim` with Icarus.
 
-The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bias`. It holds a replica pair of the LNTA nMOS, at the LNTA's own channel length, current density and output DC, at gm = 2 / r_0 with r_0 an rppd resistor, so the LNTA gm stays between 94 and 108 mS over the sign-off corners (`lnta_gm`) and the gain follows R_F. The preselect's output carries a diode-connected copy of G_M,P at a third of its size, which holds its voltage gain near 2 from 1 MHz to 1.3 GHz, so `op` swings about 0.12 V under the blocker instead of 0.3 V.
+The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bias`. It holds a replica pair of the LNTA nMOS, at the LNTA's own channel length, current density and output DC, at gm = 2 / r_0 with r_0 an rppd resistor and a 93 mV gate step between the two replicas. Every replica and mirror of the servo is four separate unit devices, because the kit draws one channel-length error per device whatever its width, and the units average it. The LNTA gm then holds LNTA_CORNERS mS over the sign-off corners (`lnta_gm`) and LNTA_SAMPLES mS over the mismatch samples (`lnta_gm_mismatch`), and the gain follows R_F. The preselect's output carries a diode-connected copy of G_M,P at a third of its size, which holds its voltage gain near 2 from 1 MHz to 1.3 GHz, so `op` swings about 0.12 V under the blocker instead of 0.3 V.
 
 ## Results
 

@@ -32,3 +32,8 @@ design stays at the circuit that meets 1 dB at tt with the gain met everywhere. 
 remaining miss needs is a baseband level that stays low at ss_cold (the input sinks' current
 follows the constant-gm reference, which falls there) together with an OTA that is linear for the
 80 MHz current without taking more of it from C_BB.
+
+The four-unit gm servo holds the LNTA's gm at 104 mS at ss_cold instead of 94 mS. The gain there
+rose by about 0.5 dB, and so did the blocker at `rfx` (0.30 V): the `blocker_nodes` run on commit
+4869eec gives 5.2 dB of compression at ss_cold. The figures of record are those of the run named
+in the README.

@@ -19,30 +19,30 @@ DABRIS is the current-mode input of the sub-GHz channel of a small-cell base-sta
 
 Every block is transistors on the kit's sg13_lv MOS, rppd and cap_cmim, with the kit's `cparasitic` as estimated wire load. The leaf cells are xschem schematics in `xschem/`, drawn with wires and with repeated structures as subcells, and netlisted by the build. `spice/tia.spice` and `spice/dabris_rx.spice` are the hand-written levels above them. The controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through `d_cosim` with Icarus.
 
-The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bias`. It holds a replica pair of the LNTA nMOS, at the LNTA's own channel length, current density and output DC, at gm = 2 / r_0 with r_0 an rppd resistor and a 93 mV gate step between the two replicas. Every replica and mirror of the servo is four separate unit devices, because the kit draws one channel-length error per device whatever its width, and the units average it. The LNTA gm then holds LNTA_CORNERS mS over the sign-off corners (`lnta_gm`) and LNTA_SAMPLES mS over the mismatch samples (`lnta_gm_mismatch`), and the gain follows R_F. The preselect's output carries a diode-connected copy of G_M,P at a third of its size, which holds its voltage gain near 2 from 1 MHz to 1.3 GHz, so `op` swings about 0.12 V under the blocker instead of 0.3 V.
+The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bias`. It holds a replica pair of the LNTA nMOS, at the LNTA's own channel length, current density and output DC, at gm = 2 / r_0 with r_0 an rppd resistor and a 93 mV gate step between the two replicas. Every replica and mirror of the servo is four separate unit devices, because the kit draws one channel-length error per device whatever its width, and the units average it. The LNTA gm then holds 99 to 104 mS over the sign-off corners (`lnta_gm`) and 89 to 114 mS over the mismatch samples (`lnta_gm_mismatch`), and the gain follows R_F. The preselect's output carries a diode-connected copy of G_M,P at a third of its size, which holds its voltage gain near 2 from 1 MHz to 1.3 GHz, so `op` swings about 0.12 V under the blocker instead of 0.3 V.
 
 ## Results
 
-Figures of the schematic (no layout is drawn yet) from the whole `signoff run signoff/dabris.toml` inside `.ci/run` on a clean clone of commit 519ca37, run on 8 cores with an empty HOME, which ended SIGNOFF OPEN. The worst corner is the one farthest toward the limit. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figures. The project's own rows follow the locked ones.
+Figures of the schematic (no layout is drawn yet) from the whole `signoff run signoff/dabris.toml` inside `.ci/run` on a clean clone of commit af3586b, run on 8 cores with an empty HOME, which ended SIGNOFF OPEN. The worst corner is the one farthest toward the limit. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figures. The project's own rows follow the locked ones.
 
 | Row | Limit | tt | Worst corner | Mismatch | Status |
 |---|---|---|---|---|---|
-| gain | 26 dB min | 29.69 | 26.91 (ss_cold) |  | met |
-| flatness | -3 to 3 dB | 3.33 | 4.62 (ss_hot) |  | missed at ss_cold, ss_hot, tt |
-| s11 | -10 dB max | -8.43 | -7.52 (ss_hot) |  | missed at ff_cold, ss_cold, ss_hot, tt |
-| compression | 1 dB max | 0.752 | 4.58 (ss_cold) |  | missed at ss_cold, ss_hot |
-| nf | 6.5 dB max | 4.75 | 5.2 (ss_cold) |  | met |
-| testmode | 15 % max | 6.7 | 6.7 (tt) |  | met |
-| power | 56 mW max | 36.58 |  |  | met |
-| nf_stretch | 5 dB max | 4.75 |  |  | met, stretch, gates nothing |
-| compression_stretch | 1 dB max | 2.36 |  |  | missed at tt, stretch, gates nothing |
-| function_tt | 26 dB min | 29.69 |  |  | met |
-| function_q | 26 dB min | 29.71 | 27.21 (ss_cold) |  | met |
-| testmode_mismatch | 15 % max |  |  | 48.27 (8 samples) | missed at tt |
-| compression_mismatch | 1 dB max |  |  | 1.89 (4 samples) | missed at tt |
+| gain | 26 dB min | 29.75 | 27.37 (ss_cold) |  | met |
+| flatness | -3 to 3 dB | 3.34 | 4.68 (ss_hot) |  | missed at ss_cold, ss_hot, tt |
+| s11 | -10 dB max | -8.42 | -7.47 (ss_hot) |  | missed at every corner |
+| compression | 1 dB max | 0.762 | 5.18 (ss_cold) |  | missed at ss_cold, ss_hot |
+| nf | 6.5 dB max | 5.61 | 6.44 (ss_cold) |  | met |
+| testmode | 15 % max | 6.25 | 8.29 (ss_cold) |  | met |
+| power | 56 mW max | 44.41 |  |  | met |
+| nf_stretch | 5 dB max | 5.61 |  |  | missed at tt, stretch, gates nothing |
+| compression_stretch | 1 dB max | 2.34 |  |  | missed at tt, stretch, gates nothing |
+| function_tt | 26 dB min | 29.75 |  |  | met |
+| function_q | 26 dB min | 29.75 | 27.67 (ss_cold) |  | met |
+| testmode_mismatch | 15 % max |  |  | 11.25 (8 samples, 1.68 to 11.25) | met |
+| compression_mismatch | 1 dB max |  |  | 0.852 (4 samples, 0.651 to 0.852) | met |
 | tia_dm_stability | 45 deg min | 68.06 | 66.10 (ss_hot) |  | met |
 | tia_cm_stability | 45 deg min | 74.99 | 70.19 (ff_cold) |  | met |
-| bias_startup | 1000 ns max | 0 | 13.12 (ss_cold) |  | met |
+| bias_startup | 1000 ns max | 43.3 | 99.1 (ss_cold) |  | met |
 | model_gain | 1 dB max | | | | not built yet |
 | logic_bench | 0 max | | | | not built yet |
 | logic_reset | 0 max | | | | not built yet |
@@ -50,16 +50,19 @@ Figures of the schematic (no layout is drawn yet) from the whole `signoff run si
 | logic_setup | 0 ns min | | | | not built yet |
 | logic_hold | 0 ns min | | | | not built yet |
 | tia_startup | 50 mV max | 3.33 | 7.31 (ff_cold) |  | met |
-| lnta_gm | 90 mS min | 100.9 | 94.13 (ss_cold) |  | met |
-| atest_route | 5 mV max | 0.446 | 0.7 (ss_cold) |  | met |
+| lnta_gm | 90 mS min | 101.7 | 98.96 (ff_cold) |  | met |
+| lnta_gm_mismatch | 85 to 125 mS |  |  | 88.96 to 114.0 (8 samples) | met |
+| atest_route | 5 mV max | 0.446 | 0.700 (ss_cold) |  | met |
 | atest_open | 5 mV max | 0.000267 | 0.000613 (ff_cold) |  | met |
 | lo_gap | 5 ps min | 15.01 | 7.37 (ff_cold) |  | met |
 | lo_duty | 20 to 25 % | 23.41 | 24.20 (ff_cold) |  | met |
 | lo_order | 1 min | 1 | 1 (tt) |  | met |
-| lo_stop | 50 mV max | 0.453 | 0.587 (ss_hot) |  | met |
+| lo_stop | 50 mV max | 0.452 | 0.587 (ss_hot) |  | met |
 | lo_toggle | 1 min at 2.6 GHz |  | 1 (ss_hot) |  | met |
 
-The NF figures in the table come from the first estimate, which held the notch paths open and referred the baseband noise through a small-signal gain 0.8 to 3.2 dB above the transient one. From commit 4475353 on, `rx_noise` shows the notch paths and the mixer input by their translated impedance and refers the baseband noise through the conversion of a transient with the LO running. On the circuits of commit 7c38222 it reads 5.49 dB at tt, 5.89 at ss_hot, 6.36 at ss_cold and 5.74 at ff_cold, so `nf` is met and `nf_stretch` is missed, and `gain_est_db` is within 0.06 dB of the `rx_twotone` gain at every corner. Both planted faults were caught in that run (`rf_half` fails `function_tt`, `test_short_path1` fails `testmode`).
+`rx_noise` shows the notch paths and the mixer input by their translated impedance from its own transient and refers the baseband noise through that transient's conversion. Its `gain_est_db` reads 29.78, 28.93, 27.41 and 29.02 dB at tt, ss_hot, ss_cold and ff_cold against 29.75, 28.90, 27.37 and 29.00 dB from `rx_twotone`, within 0.04 dB. The notch gate peaks at 1.641 V at ff_cold (`vg_peak_v` of `pre_test`); over the mismatch samples at tt it reaches 1.655 V.
+
+Both planted faults were caught in that run (`rf_half` fails `function_tt`, `test_short_path1` fails `testmode`), and its 85 unit tests passed.
 
 ## Pins
 
@@ -92,7 +95,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
     make typical        # sets up Python, builds the netlists and the controller, runs the whole receiver at tt
     make test           # unit tests of the measurement code, the tables, the controller cosimulation and the NF deck
-    make check          # what CI runs: the tests, then the whole signoff run, then signoff/pending
+    make check          # what CI runs: the tests, then the whole signoff run (four runs at once, JOBS=4), then signoff/pending
     make blocker-table  # outside CI: the blocker path stage by stage at tt and ss_cold, into doc/blocker_table.rst
     make crossed        # outside CI: each block bench at the crossed corners, into doc/crossed_corners.rst
 
@@ -117,21 +120,21 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 Conversion gain is the differential output amplitude at the baseband tone over half the source EMF, computed in `dabris/post.py` from the saved nodes. S11 comes from the voltage at `rfin` and the current into it at each tone. Settling is read from a second 100 ns window 20 ns before the measured one, rather than from an extra window after it.
 
-The receiver transients use trapezoidal integration. On the first cut at tt, the 200 ns trapezoidal `rx_twotone` gave 27.4307 dB of gain and 3.2195 dB of flatness against 27.4223 and 3.2159 dB from the 300 ns gear run, and the 350 ns trapezoidal `rx_blocker` gave 3.6887 dB of compression (4.5438 dB at -5 dBm) against 3.6906 (4.5350) from the 500 ns gear run. One trapezoidal `rx_twotone` run took 435 CPU-seconds and one gear run 833, with six runs sharing the eight cores.
+Every bench runs with a relative tolerance of 3e-3. At tt it moved the gain by 0.004 dB, the flatness by 0.004 dB and the compression by 0.001 dB against 1e-3, in development runs started together. The receiver transients use trapezoidal integration. On the first cut at tt, the 200 ns trapezoidal `rx_twotone` gave 27.4307 dB of gain and 3.2195 dB of flatness against 27.4223 and 3.2159 dB from the 300 ns gear run, and the 350 ns trapezoidal `rx_blocker` gave 3.6887 dB of compression (4.5438 dB at -5 dBm) against 3.6906 (4.5350) from the 500 ns gear run. One trapezoidal `rx_twotone` run took 435 CPU-seconds and one gear run 833, with six runs sharing the eight cores.
 
-Each ngspice run is single-threaded. signoff reports no CPU time per run, so the table gives the run counts of one whole `signoff run` (rows, samples and planted faults together) with the CPU time of one run measured on the same circuits with /usr/bin/time during development, with six to fifteen runs sharing the eight cores.
+Each ngspice run is single-threaded and `make check` runs four at once on the eight cores. signoff reports no CPU time per run, so the table gives the time from each run folder's deck to its log in the clean-clone run of af3586b, rows, samples and planted faults together. These times add up to 350 min against the 315 CPU-minutes that /usr/bin/time measured for the whole `.ci/run`, so they stand a little above each run's CPU time.
 
-| Bench | Runs | Simulated | CPU of one run | CPU of the bench |
+| Bench | Runs | Simulated | One run | Bench |
 |---|---|---|---|---|
-| rx_blocker | 9 (four corners, four samples, -5 dBm at tt) | 350 ns | 970 s | 146 min |
-| rx_multitone | 4 | 500 ns | 1,070 to 1,440 s | 83 min |
-| pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 200 to 240 s | 58 min |
-| rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 340 to 700 s | 40 min |
-| lo_check | 8 (four corners, each also at 2.6 GHz) | 50 ns of the LO cells and their loads | 165 s | 22 min |
-| rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 205 to 240 s | 15 min |
-| tia_loop, tia_start, bias_start, lnta_ac, atest_check | 4 each | .ac, .op and supply ramps | 10 s or less | 2 min |
+| rx_blocker | 9 (four corners, four samples, -5 dBm at tt) | 350 ns | 592 to 950 s | 112 min |
+| rx_multitone | 4 | 500 ns | 1,231 to 1,564 s | 92 min |
+| pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 231 to 280 s | 68 min |
+| rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 414 to 644 s | 41 min |
+| lo_check | 5 (four corners, ss_hot also at 2.6 GHz) | 50 ns of the LO cells and their loads | 230 to 248 s | 20 min |
+| rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 210 to 256 s | 16 min |
+| tia_loop, tia_start, bias_start, lnta_ac, atest_check | 28 | .ac, .op and supply ramps | 9 s or less | 1.4 min |
 
-`.ci/run` on a clean clone of commit 519ca37 with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 50.0 min of wall time and 313 CPU-minutes (18,682 s user, 110 s system) on 8 cores, against the plan's 240 CPU-minutes. That miss stands in `signoff/pending`.
+`.ci/run` on a clean clone of commit af3586b with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 92.4 min of wall time and 315 CPU-minutes (18,722 s user, 198 s system) on 8 cores, against the plan's 240 CPU-minutes. That miss stands in `signoff/pending`, and `doc/failures/cpu_budget.rst` records the attempts.
 
 ## Drawn core
 

@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/dabris.toml
 VENV := build/venv
 PYPACKAGES := numpy scipy scikit-rf pytest
-# ngspice runs at once; the clean-clone run of af3586b at four used 315 CPU-minutes against 313 at
-# eight for 519ca37, in 92 min of wall time against 50 (see doc/failures/cpu_budget.rst)
-JOBS ?= 4
+# ngspice runs at once: the clean-clone run of af3586b at four used 315 CPU-minutes against 313 at
+# eight for 519ca37, and 92 min of wall time against 50, so eight (doc/failures/cpu_budget.rst)
+JOBS ?= 8
 
 # the benches' post scripts run python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

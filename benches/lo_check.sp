@@ -9,9 +9,10 @@ lo_check: divider and LO drivers with mixer and notch gate loads
 vsup vlo 0 {vdd}
 vdd vdd 0 {vdd}
 
-* clock through 50 ohm with 30 ps edges
-vclk clks 0 pulse(0 {vdd} 1n 30p 30p {tclk/2-30p} {tclk})
-rclk clks clk 50
+* clock through 50 ohm with 30 ps edges, first rising edge from 1 ns
+.param t_edge=30p
+.param t_clk0=1n
+.include include/clock.spice
 
 * controller levels: reset until 3 ns, test mode from 42 ns, LO disabled from 46 ns
 vrst rsts 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
@@ -43,7 +44,9 @@ rtia_i ib_tia_i 0 12k
 rtia_q ib_tia_q 0 12k
 
 .control
-tran 1p 50n 0 2p
+* a 4 ps step moved gap_ps by +0.05 ps and duty_pct by -0.006 points against a 2 ps step
+* at ff_cold, where the gap is smallest (doc/failures/cpu_budget.rst)
+tran 1p 50n 0 4p
 
 * settled window from 20 ns, sixteen LO periods
 let failed = 0

@@ -4,8 +4,9 @@ pre_test: rfin-side cells, test mode .ac at 1 MHz, then normal mode at LO+300 MH
 .param emf=6.3246m
 
 vdd vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {0.25/f_lo-t_edge} {0.5/f_lo})
-rclk clk_src clk 50
+.param fclk={2*f_lo}
+.param t_clk0=0
+.include include/clock.spice
 
 * mode lines as the controller drives them; vmode is 1 for test mode, 0 for normal mode
 vmode mode 0 1

@@ -20,8 +20,10 @@ vtst tst 0 0
 xlnta rfin rfx vdd ib_lnta vdd 0 lnta
 vpre rfin rfp 0
 xpre rfp loz0 loz1 loz2 loz3 tst zero ib_pre vzg vdd vdd 0 preselect
-vclk clk_src 0 pulse(0 {vdd} 0 30p 30p {0.25/f_lo-30p} {0.5/f_lo})
-rclk clk_src clk 50
+.param fclk={2*f_lo}
+.param t_edge=30p
+.param t_clk0=0
+.include include/clock.spice
 vlorst lo_rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rlorst lo_rst_src lo_rst 1k
 xdiv clk lo_rst ph0 ph1 ph2 ph3 vdd 0 lo_div

@@ -3,8 +3,9 @@
 .param t_edge=30p
 
 vdd vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {0.25/f_lo-t_edge} {0.5/f_lo})
-rclk clk_src clk 50
+.param fclk={2*f_lo}
+.param t_clk0=0
+.include clock.spice
 vvhold vhold_src 0 0
 rvhold vhold_src vhold 50
 

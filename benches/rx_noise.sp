@@ -68,6 +68,9 @@ cout_qn outqn 0 1p
 iinj_p 0 bip dc 0 ac 0.5
 iinj_n bin 0 dc 0 ac 0.5
 
+* ngspice's .noise does not run with KLU, which the project's options choose for every bench
+.option sparse
+
 .control
 * tia input impedance and transimpedance; the stand-ins return to the tia input's own bias,
 * because the mixer switches' overdrive at the slow corners depends on it

@@ -5,26 +5,68 @@ A whole `.ci/run` must stay within 240 CPU-minutes on the 8-core machine. Nearly
 the whole-receiver transients: `rx_blocker` (nine runs), `rx_multitone` (four runs of 500 ns)
 and `rx_twotone` (five), then `pre_test` (sixteen short runs of the rfin-side cells).
 
-Attempts:
+Cause
+-----
+
+About 90% of a run is the evaluation of the PSP models, so the cost is the number of Newton
+iterations times the number of transistors. `rusage all` on 20 ns of `rx_twotone` at tt showed
+where the iterations went. The pulse clock sets four breakpoints in every 500 ps period, and
+ngspice cuts its step to a tenth at each one and doubles it back, so the step sat at the 10 ps
+maximum only between edges. The truncation error never bound the step: `trtol` of 1, 7 and 50 and
+`itl4` of 3, 20 and 40 gave the same time points and iterations to the last count. The rejected
+points (9%) went away at a relative tolerance of 5e-3.
+
+Attempts
+--------
 
 1. Trapezoidal integration and the shortest windows the rows allow (`rx_twotone` 200 ns,
    `rx_blocker` 350 ns, settling read from an overlapping window): the clean-clone run of
    519ca37 took 313 CPU-minutes, against 340 for the first cut.
 2. Shorter settling (50 ns instead of 100 ns, and `pre_test` at 80 ns): tried in development
    and withdrawn, because the specification fixes every transient row at one 100 ns window
-   after 100 ns of settling. The receiver is settled to 0.01 dB by 40 ns, so the limit is the
-   row's definition, not the circuit.
-3. `reltol` 3e-3 for every bench and four runs at once instead of eight. Two `rx_twotone` runs
-   at tt started together took 616 and 427 CPU-seconds at `reltol` 1e-3 and 3e-3, and moved
-   gain by 0.004 dB and flatness by 0.004 dB; `rx_blocker` at tt moved compression by 0.001 dB
-   (0.003 dB at -5 dBm). The four-unit gm servo added 24 devices, and in two runs started
-   together it cost 8.5% more CPU per `rx_twotone` run (389 against 358 s). The clean-clone run
-   of af3586b still took 315 CPU-minutes (18,722 s user, 198 s system) and 92.4 min of wall time. Its `rx_twotone` run at tt took 534 s against 389 s
-   for the same deck in development, so the time of one run on this machine varies by about a
-   third from one hour to the next. Four runs at once saved no CPU against the 313 CPU-minutes of
-   eight at once in the run of 519ca37, and nearly doubled the wall time, so `JOBS` should go back
-   to eight.
+   after 100 ns of settling.
+3. `reltol` 3e-3 for every bench and four runs at once instead of eight: the clean-clone run of
+   af3586b took 315 CPU-minutes and 92.4 min of wall time. Four runs at once saved no CPU.
+4. The clock as a behavioural source with raised-cosine edges and no breakpoints, `reltol` 5e-3,
+   the KLU solver, and `lo_check` at a 4 ps step instead of 2 ps. The clean-clone run of
+   ac915e6 took 230 CPU-minutes (13,719 s user, 95 s system) and 35.6 min of wall time.
 
-What remains is the count of whole-receiver runs that the locked rows ask for (corners,
-samples and the stretch run) and the 500 ns of `rx_multitone` that its 400 ns window needs.
-`cpu_budget` stands in `signoff/pending`.
+Measurements behind attempt 4, on 20 ns of `rx_twotone` at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations
+     - Accepted points
+     - Rejected points
+   * - pulse clock, reltol 3e-3
+     - 10,617
+     - 2,697
+     - 235
+   * - smooth clock, reltol 3e-3
+     - 8,902
+     - 2,118
+     - 189
+   * - smooth clock, reltol 5e-3
+     - 7,947
+     - 2,029
+     - 0
+   * - smooth clock, reltol 5e-3, 15 ps maximum step
+     - 7,477
+     - 1,581
+     - 388
+
+KLU left the iterations unchanged and took 4% less CPU. A larger maximum step was not taken,
+since it traded fewer points for more rejections. Whole runs at tt, two to four started together:
+`rx_twotone` took 485 CPU-seconds before and 345 after, and moved the gain by +0.002 dB, the Q
+gain by +0.008 dB and the flatness by -0.002 dB. `rx_blocker` took 780 and 592 CPU-seconds and
+moved the compression from 0.7618 to 0.7487 dB (2.339 to 2.322 dB at -5 dBm). On `lo_check` at
+ff_cold the 4 ps step gave a smallest gap of 7.41 ps against 7.36 ps at 2 ps.
+
+ngspice's `.noise` does not run with KLU, so `rx_noise` selects the sparse solver in its own
+deck. Its NF at tt stayed at 5.61 dB.
+
+The margin is 10 CPU-minutes. The same deck has taken up to a third more CPU on this machine
+from one hour to the next (534 s for `rx_twotone` at tt in the run of af3586b, 389 s in
+development the same day), so a later run can land above the budget with no change to the project.

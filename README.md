@@ -23,26 +23,26 @@ The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bia
 
 ## Results
 
-Figures of the schematic (no layout is drawn yet) from the whole `signoff run signoff/dabris.toml` inside `.ci/run` on a clean clone of commit af3586b, run on 8 cores with an empty HOME, which ended SIGNOFF OPEN. The worst corner is the one farthest toward the limit. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figures. The project's own rows follow the locked ones.
+Figures of the schematic (no layout is drawn yet) from the whole `signoff run signoff/dabris.toml` inside `.ci/run` on a clean clone of commit ac915e6, run on 8 cores with an empty HOME, which ended SIGNOFF OPEN. The worst corner is the one farthest toward the limit. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figures. The project's own rows follow the locked ones.
 
 | Row | Limit | tt | Worst corner | Mismatch | Status |
 |---|---|---|---|---|---|
-| gain | 26 dB min | 29.75 | 27.37 (ss_cold) |  | met |
+| gain | 26 dB min | 29.75 | 27.38 (ss_cold) |  | met |
 | flatness | -3 to 3 dB | 3.34 | 4.68 (ss_hot) |  | missed at ss_cold, ss_hot, tt |
 | s11 | -10 dB max | -8.42 | -7.47 (ss_hot) |  | missed at every corner |
-| compression | 1 dB max | 0.762 | 5.18 (ss_cold) |  | missed at ss_cold, ss_hot |
+| compression | 1 dB max | 0.749 | 5.18 (ss_cold) |  | missed at ss_cold, ss_hot |
 | nf | 6.5 dB max | 5.61 | 6.44 (ss_cold) |  | met |
-| testmode | 15 % max | 6.25 | 8.29 (ss_cold) |  | met |
+| testmode | 15 % max | 6.33 | 8.34 (ss_cold) |  | met |
 | power | 56 mW max | 44.41 |  |  | met |
 | nf_stretch | 5 dB max | 5.61 |  |  | missed at tt, stretch, gates nothing |
-| compression_stretch | 1 dB max | 2.34 |  |  | missed at tt, stretch, gates nothing |
+| compression_stretch | 1 dB max | 2.32 |  |  | missed at tt, stretch, gates nothing |
 | function_tt | 26 dB min | 29.75 |  |  | met |
-| function_q | 26 dB min | 29.75 | 27.67 (ss_cold) |  | met |
-| testmode_mismatch | 15 % max |  |  | 11.25 (8 samples, 1.68 to 11.25) | met |
-| compression_mismatch | 1 dB max |  |  | 0.852 (4 samples, 0.651 to 0.852) | met |
+| function_q | 26 dB min | 29.76 | 27.67 (ss_cold) |  | met |
+| testmode_mismatch | 15 % max |  |  | 11.24 (8 samples, 1.80 to 11.24) | met |
+| compression_mismatch | 1 dB max |  |  | 0.833 (4 samples, 0.653 to 0.833) | met |
 | tia_dm_stability | 45 deg min | 68.06 | 66.10 (ss_hot) |  | met |
 | tia_cm_stability | 45 deg min | 74.99 | 70.19 (ff_cold) |  | met |
-| bias_startup | 1000 ns max | 43.3 | 99.1 (ss_cold) |  | met |
+| bias_startup | 1000 ns max | 43.2 | 99.1 (ss_cold) |  | met |
 | model_gain | 1 dB max | | | | not built yet |
 | logic_bench | 0 max | | | | not built yet |
 | logic_reset | 0 max | | | | not built yet |
@@ -54,13 +54,13 @@ Figures of the schematic (no layout is drawn yet) from the whole `signoff run si
 | lnta_gm_mismatch | 85 to 125 mS |  |  | 88.96 to 114.0 (8 samples) | met |
 | atest_route | 5 mV max | 0.446 | 0.700 (ss_cold) |  | met |
 | atest_open | 5 mV max | 0.000267 | 0.000613 (ff_cold) |  | met |
-| lo_gap | 5 ps min | 15.01 | 7.37 (ff_cold) |  | met |
-| lo_duty | 20 to 25 % | 23.41 | 24.20 (ff_cold) |  | met |
+| lo_gap | 5 ps min | 15.01 | 7.41 (ff_cold) |  | met |
+| lo_duty | 20 to 25 % | 23.40 | 24.19 (ff_cold) |  | met |
 | lo_order | 1 min | 1 | 1 (tt) |  | met |
-| lo_stop | 50 mV max | 0.452 | 0.587 (ss_hot) |  | met |
+| lo_stop | 50 mV max | 0.452 | 0.585 (ss_hot) |  | met |
 | lo_toggle | 1 min at 2.6 GHz |  | 1 (ss_hot) |  | met |
 
-`rx_noise` shows the notch paths and the mixer input by their translated impedance from its own transient and refers the baseband noise through that transient's conversion. Its `gain_est_db` reads 29.78, 28.93, 27.41 and 29.02 dB at tt, ss_hot, ss_cold and ff_cold against 29.75, 28.90, 27.37 and 29.00 dB from `rx_twotone`, within 0.04 dB. The notch gate peaks at 1.641 V at ff_cold (`vg_peak_v` of `pre_test`); over the mismatch samples at tt it reaches 1.655 V.
+`rx_noise` shows the notch paths and the mixer input by their translated impedance from its own transient and refers the baseband noise through that transient's conversion. Its `gain_est_db` reads 29.78, 28.93, 27.42 and 29.02 dB at tt, ss_hot, ss_cold and ff_cold against 29.75, 28.90, 27.38 and 28.99 dB from `rx_twotone`, within 0.04 dB. The notch gate peaks at 1.646 V at ff_cold and at tt (`vg_peak_v` of `pre_test`); over the mismatch samples at tt it reaches 1.654 V.
 
 Both planted faults were caught in that run (`rf_half` fails `function_tt`, `test_short_path1` fails `testmode`), and its 85 unit tests passed.
 
@@ -95,7 +95,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
     make typical        # sets up Python, builds the netlists and the controller, runs the whole receiver at tt
     make test           # unit tests of the measurement code, the tables, the controller cosimulation and the NF deck
-    make check          # what CI runs: the tests, then the whole signoff run (four runs at once, JOBS=4), then signoff/pending
+    make check          # what CI runs: the tests, then the whole signoff run (eight runs at once, JOBS=8), then signoff/pending
     make blocker-table  # outside CI: the blocker path stage by stage at tt and ss_cold, into doc/blocker_table.rst
     make crossed        # outside CI: each block bench at the crossed corners, into doc/crossed_corners.rst
 
@@ -120,21 +120,21 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 Conversion gain is the differential output amplitude at the baseband tone over half the source EMF, computed in `dabris/post.py` from the saved nodes. S11 comes from the voltage at `rfin` and the current into it at each tone. Settling is read from a second 100 ns window 20 ns before the measured one, rather than from an extra window after it.
 
-Every bench runs with a relative tolerance of 3e-3. At tt it moved the gain by 0.004 dB, the flatness by 0.004 dB and the compression by 0.001 dB against 1e-3, in development runs started together. The receiver transients use trapezoidal integration. On the first cut at tt, the 200 ns trapezoidal `rx_twotone` gave 27.4307 dB of gain and 3.2195 dB of flatness against 27.4223 and 3.2159 dB from the 300 ns gear run, and the 350 ns trapezoidal `rx_blocker` gave 3.6887 dB of compression (4.5438 dB at -5 dBm) against 3.6906 (4.5350) from the 500 ns gear run. One trapezoidal `rx_twotone` run took 435 CPU-seconds and one gear run 833, with six runs sharing the eight cores.
+Every bench runs with a relative tolerance of 5e-3 and the KLU solver, but for `rx_noise`, whose `.noise` runs only with the sparse solver. The clock comes from a behavioural source with raised-cosine edges, whose 10-90% time equals that of a 30 ps linear edge (`benches/include/clock.spice`). It sets no breakpoints, so ngspice no longer restarts its time step at each clock edge. Against the pulse clock at a tolerance of 3e-3, one run at tt moved the gain by +0.002 dB, the Q gain by +0.008 dB, the flatness by -0.002 dB and the compression by -0.013 dB (-0.017 dB at -5 dBm), and the test-mode error from 6.25 to 6.33%. `lo_check` steps at 4 ps, which moved the smallest gap at ff_cold by +0.05 ps against 2 ps. The receiver transients use trapezoidal integration. On the first cut at tt, the 200 ns trapezoidal `rx_twotone` gave 27.4307 dB of gain and 3.2195 dB of flatness against 27.4223 and 3.2159 dB from the 300 ns gear run, and the 350 ns trapezoidal `rx_blocker` gave 3.6887 dB of compression (4.5438 dB at -5 dBm) against 3.6906 (4.5350) from the 500 ns gear run. One trapezoidal `rx_twotone` run took 435 CPU-seconds and one gear run 833, with six runs sharing the eight cores.
 
-Each ngspice run is single-threaded and `make check` runs four at once on the eight cores. signoff reports no CPU time per run, so the table gives the time from each run folder's deck to its log in the clean-clone run of af3586b, rows, samples and planted faults together. These times add up to 350 min against the 315 CPU-minutes that /usr/bin/time measured for the whole `.ci/run`, so they stand a little above each run's CPU time.
+Each ngspice run is single-threaded and `make check` runs eight at once on the eight cores. signoff reports no CPU time per run, so the table gives the time from each run folder's deck to its log in the clean-clone run of ac915e6, rows, samples and planted faults together. These times add up to 234 min against the 230 CPU-minutes that /usr/bin/time measured for the whole `.ci/run`, so they stand a little above each run's CPU time.
 
 | Bench | Runs | Simulated | One run | Bench |
 |---|---|---|---|---|
-| rx_blocker | 9 (four corners, four samples, -5 dBm at tt) | 350 ns | 592 to 950 s | 112 min |
-| rx_multitone | 4 | 500 ns | 1,231 to 1,564 s | 92 min |
-| pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 231 to 280 s | 68 min |
-| rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 414 to 644 s | 41 min |
-| lo_check | 5 (four corners, ss_hot also at 2.6 GHz) | 50 ns of the LO cells and their loads | 230 to 248 s | 20 min |
-| rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 210 to 256 s | 16 min |
-| tia_loop, tia_start, bias_start, lnta_ac, atest_check | 28 | .ac, .op and supply ramps | 9 s or less | 1.4 min |
+| rx_blocker | 9 (four corners, four samples, -5 dBm at tt) | 350 ns | 473 to 638 s | 81 min |
+| rx_multitone | 4 | 500 ns | 683 to 911 s | 51 min |
+| pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 172 to 227 s | 53 min |
+| rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 260 to 366 s | 25 min |
+| lo_check | 5 (four corners, ss_hot also at 2.6 GHz) | 50 ns of the LO cells and their loads | 108 to 117 s | 9.5 min |
+| rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 187 to 215 s | 14 min |
+| tia_loop, tia_start, bias_start, lnta_ac, atest_check | 28 | .ac, .op and supply ramps | 7 s or less | 1.2 min |
 
-`.ci/run` on a clean clone of commit af3586b with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 92.4 min of wall time and 315 CPU-minutes (18,722 s user, 198 s system) on 8 cores, against the plan's 240 CPU-minutes. That miss stands in `signoff/pending`, and `doc/failures/cpu_budget.rst` records the attempts.
+`.ci/run` on a clean clone of commit ac915e6 with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 35.6 min of wall time and 230 CPU-minutes (13,719 s user, 95 s system) on 8 cores, against the plan's 240 CPU-minutes. The margin is small, and the time of one run on this machine varies by up to a third from one hour to the next, so `doc/failures/cpu_budget.rst` keeps the measurements.
 
 ## Drawn core
 

@@ -1,6 +1,5 @@
 lo_check: divider and LO drivers with mixer and notch gate loads
 .param fclk=2e9
-.param tclk={1/fclk}
 .csparam tlo={2/fclk}
 .csparam half={vdd/2}
 .csparam supply={vdd}

@@ -13,8 +13,9 @@ iterations times the number of transistors. `rusage all` on 20 ns of `rx_twotone
 where the iterations went. The pulse clock sets four breakpoints in every 500 ps period, and
 ngspice cuts its step to a tenth at each one and doubles it back, so the step sat at the 10 ps
 maximum only between edges. The truncation error never bound the step: `trtol` of 1, 7 and 50 and
-`itl4` of 3, 20 and 40 gave the same time points and iterations to the last count. The rejected
-points (9%) went away at a relative tolerance of 5e-3.
+`itl4` of 20 and 40 on 20 ns, and `itl4` of 3 on 5 ns, gave the same time points and iterations
+to the last count. The rejected points (9%) fell to none with the smooth clock and to one with the
+pulse clock at a relative tolerance of 5e-3.
 
 Attempts
 --------

@@ -68,6 +68,15 @@ ff_cold the 4 ps step gave a smallest gap of 7.41 ps against 7.36 ps at 2 ps.
 ngspice's `.noise` does not run with KLU, so `rx_noise` selects the sparse solver in its own
 deck. Its NF at tt stayed at 5.61 dB.
 
-The margin is 10 CPU-minutes. The same deck has taken up to a third more CPU on this machine
+5. A 15 ps maximum step for `rx_twotone`, `rx_blocker` and `rx_multitone`, tried in development
+   and withdrawn. At tt it moved the compression by +0.028 dB (+0.084 dB at -5 dBm) and the gain
+   by -0.013 dB, and the whole runs took more CPU, not less (392 against 315 s for `rx_twotone`),
+   because the longer steps were rejected more often.
+
+Three clean-clone runs of the same decks measured 230 CPU-minutes (ac915e6), 227 (e209cd0) and
+242 (c3d30c5, 14,442 s user, 91 s system, 37.2 min of wall time), with equal figures in all three.
+The decks of c3d30c5 differ from those of ac915e6 only by an unused parameter and comments, so the
+spread is the machine's. The budget is met in two runs of three and missed by 2 CPU-minutes in
+the third, and `cpu_budget` stands in `signoff/pending` until there is more margin. The same deck has taken up to a third more CPU on this machine
 from one hour to the next (534 s for `rx_twotone` at tt in the run of af3586b, 389 s in
 development the same day), so a later run can land above the budget with no change to the project.

@@ -134,7 +134,7 @@ Each ngspice run is single-threaded and `make check` runs eight at once on the e
 | rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 187 to 215 s | 14 min |
 | tia_loop, tia_start, bias_start, lnta_ac, atest_check | 28 | .ac, .op and supply ramps | 7 s or less | 1.2 min |
 
-`.ci/run` on a clean clone of commit ac915e6 with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 35.6 min of wall time and 230 CPU-minutes (13,719 s user, 95 s system) on 8 cores, against the plan's 240 CPU-minutes. The margin is small, and the time of one run on this machine varies by up to a third from one hour to the next, so `doc/failures/cpu_budget.rst` keeps the measurements.
+`.ci/run` on a clean clone of commit ac915e6 with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 35.6 min of wall time and 230 CPU-minutes (13,719 s user, 95 s system) on 8 cores, against the plan's 240 CPU-minutes. Two later clean-clone runs with the same decks and the same figures took 227 CPU-minutes (e209cd0) and 242 (c3d30c5), so the budget is not met with margin. That stands in `signoff/pending`, and `doc/failures/cpu_budget.rst` keeps the measurements.
 
 ## Drawn core
 

@@ -115,15 +115,20 @@ alter vtst dc = 0
 save v(rfin) v(xpre.op) i(vpre) v(rfx) i(vmix) i(vbb_ip) i(vbb_in)
 tran 10p 140n 0
 linearize v(rfin) v(xpre.op) i(vpre) v(rfx) i(vmix) i(vbb_ip) i(vbb_in)
-let window = time[4000,13999]
+let step = time[1] - time[0]
+let first = floor(40n / step + 0.5)
+let last = floor(140n / step + 0.5) - 1
+let window = time[first,last]
+let window_ns = (window[length(window) - 1] - window[0] + step) / 1n
+echo "window_ns = $&window_ns"
 let rf_bin = 2 * exp(-2*pi*j(1.01e9)*window)
 let bb_bin = 2 * exp(-2*pi*j(10e6)*window)
-let v_in = mean(v(rfin)[4000,13999] * rf_bin)
-let v_op = mean(v(xpre.op)[4000,13999] * rf_bin)
-let i_pre = mean(i(vpre)[4000,13999] * rf_bin)
-let v_rf = mean(v(rfx)[4000,13999] * rf_bin)
-let i_rf = mean(i(vmix)[4000,13999] * rf_bin)
-let i_bb = mean((i(vbb_ip)[4000,13999] - i(vbb_in)[4000,13999]) * bb_bin)
+let v_in = mean(v(rfin)[first,last] * rf_bin)
+let v_op = mean(v(xpre.op)[first,last] * rf_bin)
+let i_pre = mean(i(vpre)[first,last] * rf_bin)
+let v_rf = mean(v(rfx)[first,last] * rf_bin)
+let i_rf = mean(i(vmix)[first,last] * rf_bin)
+let i_bb = mean((i(vbb_ip)[first,last] - i(vbb_in)[first,last]) * bb_bin)
 let rf_emf = mag(i_rf) / emf_peak
 let bb_emf = mag(i_bb) / emf_peak
 echo "rf_current_per_emf = $&rf_emf"

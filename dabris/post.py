@@ -158,6 +158,9 @@ def noise(folder, vdd, kelvin=None):
     """
     kelvin = _kelvin() if kelvin is None else kelvin
     source = 4 * BOLTZMANN * kelvin * SOURCE_OHM
+    window_ns = logged(folder, "window_ns")
+    if abs(window_ns - WINDOW / 1e-9) > 1e-3:
+        raise MeasureError(f"the deck read its tones over {window_ns} ns, not {WINDOW / 1e-9:g} ns")
     notch = logged(folder, "notch_ohm")
     if not notch > 0:
         raise MeasureError(f"translated resistance of the notch paths is {notch} ohm, not positive")

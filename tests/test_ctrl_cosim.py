@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "spice"
 INCLUDE = ROOT / "benches" / "include"
+CASES = ROOT / "tests" / "cases" / "modes"
 VDD = 1.2
 OUTPUTS = ["lnta_off", "pre_off", "test", "lo_off", "lo_rst_n", "sel1", "sel0"]
 RESET = dict(lnta_en=1, pre_en=1, test=0, lo_en=1, lo_rst=0, sel1=0, sel0=0)
@@ -106,7 +107,8 @@ def check(figures, prefix, expected):
     ],
 )
 def test_mode_files(tmp_path, controller, mode, expected):
-    figures = run(tmp_path, controller, (INCLUDE / f"mode_{mode}.spice").read_text(), 100)
+    folder = INCLUDE if mode == "linear" else CASES
+    figures = run(tmp_path, controller, (folder / f"mode_{mode}.spice").read_text(), 100)
     check(figures, "reset", RESET)
     check(figures, "out", expected)
 

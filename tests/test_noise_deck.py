@@ -30,15 +30,19 @@ def expected():
             "gain_est_db": 20 * math.log10(2 * bb * 1000), "mixer_factor": bb / rf}
 
 
-@pytest.fixture(scope="module")
-def folder(tmp_path_factory):
+def simulated(here, deck):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    here = tmp_path_factory.mktemp("nf")
-    done = subprocess.run(["ngspice", "-b", str(CASE)], cwd=here, capture_output=True, text=True, timeout=120)
+    (here / "case.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=here, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     (here / "run.log").write_text(done.stdout)
     return here
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return simulated(tmp_path_factory.mktemp("nf"), CASE.read_text())
 
 
 def edited(folder, tmp_path, old, new):
@@ -52,6 +56,20 @@ def test_known_nf(folder):
     figures = post.noise(folder, 1.2, kelvin=KELVIN)
     for name, value in expected().items():
         assert figures[name] == pytest.approx(value, abs=0.01 if name.endswith("_db") else 0.002), name
+
+
+def test_window_follows_the_step(tmp_path):
+    deck = CASE.read_text()
+    assert "tran 10p 140n 0" in deck
+    figures = post.noise(simulated(tmp_path, deck.replace("tran 10p 140n 0", "tran 8p 140n 0")), 1.2, kelvin=KELVIN)
+    assert post.logged(tmp_path, "window_ns") == pytest.approx(100, abs=1e-6)
+    for name, value in expected().items():
+        assert figures[name] == pytest.approx(value, abs=0.01 if name.endswith("_db") else 0.002), name
+
+
+def test_window_off_100_ns(folder, tmp_path):
+    with pytest.raises(MeasureError):
+        post.noise(edited(folder, tmp_path, "window_ns = 100", "window_ns = 99.99"), 1.2, kelvin=KELVIN)
 
 
 def test_notch_recovered(folder):

@@ -149,7 +149,7 @@ it, with the first cut's measured figures.
      - A budget of 240 CPU-minutes on the 8-core machine, reached by trapezoidal integration,
        transients as short as each row allows (`rx_twotone` 200 ns, `rx_blocker` 350 ns), a clock
        source without breakpoints, a tolerance of 5e-3 and the KLU solver.
-     - the clean-clone `.ci/run` of ac915e6 (230 CPU-minutes) and of c3d30c5 (242), with the README's per-bench table
+     - the clean-clone `.ci/run` of d507064 (184 CPU-minutes), with the README's per-bench table
    * - DR14
      - gm pinned to 1/R of rppd cannot hold 90 mS by itself, and a beta multiplier at
        L = 0.13 um adds its own supply dependence, which reproduces the first cut's 76 mS at the

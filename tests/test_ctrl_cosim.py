@@ -99,16 +99,16 @@ def check(figures, prefix, expected):
 
 
 @pytest.mark.parametrize(
-    "mode, expected",
+    "mode_file, expected",
     [
-        ("linear", RESET),
-        ("test", dict(lnta_en=0, pre_en=1, test=1, lo_en=0, lo_rst=1, sel1=0, sel0=0)),
-        ("lnta_off", dict(lnta_en=0, pre_en=1, test=0, lo_en=1, lo_rst=0, sel1=0, sel0=0)),
+        (INCLUDE / "mode_linear.spice", RESET),
+        (CASES / "mode_test.spice", dict(lnta_en=0, pre_en=1, test=1, lo_en=0, lo_rst=1, sel1=0, sel0=0)),
+        (CASES / "mode_lnta_off.spice", dict(lnta_en=0, pre_en=1, test=0, lo_en=1, lo_rst=0, sel1=0, sel0=0)),
     ],
+    ids=["linear", "test", "lnta_off"],
 )
-def test_mode_files(tmp_path, controller, mode, expected):
-    folder = INCLUDE if mode == "linear" else CASES
-    figures = run(tmp_path, controller, (folder / f"mode_{mode}.spice").read_text(), 100)
+def test_mode_files(tmp_path, controller, mode_file, expected):
+    figures = run(tmp_path, controller, mode_file.read_text(), 100)
     check(figures, "reset", RESET)
     check(figures, "out", expected)
 

@@ -75,10 +75,11 @@ deck. Its NF at tt stayed at 5.61 dB.
 
 Clean-clone runs of the same decks, with equal figures in all of them, measured 230 CPU-minutes
 (ac915e6), 227 (e209cd0), 242 (c3d30c5, 14,442 s user, 91 s system, 37.2 min of wall time), 253
-(504b672, 15,077 s user, 105 s system, 40.5 min) and 184 (d507064, 10,960 s user, 66 s system, 27.5
-min). The decks of c3d30c5 and 504b672 differ from those of ac915e6 only by an unused parameter and
-comments, and in d507064 only `rx_noise` changed, in how it finds its window, so the spread is the
+(504b672, 15,077 s user, 105 s system, 40.5 min), 184 (d507064, 10,960 s user, 66 s system, 27.5
+min) and 192 (7258092, 11,456 s user, 69 s system, 29.3 min). The decks of c3d30c5 and 504b672
+differ from those of ac915e6 only by an unused parameter and comments, and in d507064 only
+`rx_noise` changed, in how it finds its window (7258092 changes a unit test), so the spread is the
 machine's. The same deck has also taken up to a third more CPU from one hour to the next (534 s for
-`rx_twotone` at tt in the run of af3586b, 389 s in development the same day). The last reading is
-within the budget and the others within 10% of it, so the decks are left as they are, and any
+`rx_twotone` at tt in the run of af3586b, 389 s in development the same day). The last two readings
+are within the budget and the others within 10% of it, so the decks are left as they are, and any
 further cut takes only simulated time that no row needs.

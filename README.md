@@ -134,7 +134,7 @@ Each ngspice run is single-threaded and `make check` runs eight at once on the e
 | rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 132 to 171 s | 10 min |
 | tia_loop, tia_start, bias_start, lnta_ac, atest_check | 28 | .ac, .op and supply ramps | 8 s or less | 1.3 min |
 
-`.ci/run` on a clean clone of commit d507064 with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 27.5 min of wall time and 184 CPU-minutes (10,960 s user, 66 s system) on 8 cores, against the plan's 240 CPU-minutes. The same decks read 230 CPU-minutes in the clean-clone run of ac915e6, 227 in that of e209cd0, 242 in that of c3d30c5 and 253 in that of 504b672, with equal figures, so the spread from run to run is about a quarter of the budget. `doc/failures/cpu_budget.rst` keeps the measurements.
+`.ci/run` on a clean clone of commit d507064 with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 27.5 min of wall time and 184 CPU-minutes (10,960 s user, 66 s system) on 8 cores, against the plan's 240 CPU-minutes. The same decks read 230 CPU-minutes in the clean-clone run of ac915e6, 227 in that of e209cd0, 242 in that of c3d30c5, 253 in that of 504b672 and 192 in that of 7258092 (29.3 min of wall time), with equal figures, so the spread from run to run is more than a quarter of the budget. `doc/failures/cpu_budget.rst` keeps the measurements.
 
 ## Drawn core
 

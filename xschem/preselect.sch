@@ -48,8 +48,9 @@ T {5 pF, twenty times the pmos gate} 500 -665 0 0 0.2 0.2 {}
 N 480 -740 480 -710 {lab=gp}
 N 480 -650 480 -420 {lab=rfin}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -740 0 0 {name=XMP l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {current source at dc, gm at rf} 940 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -740 0 0 {name=XMP l=0.13u w=195u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {current source at dc, gm at rf,
+13 units of 3 fingers between the load's 13} 940 -760 0 0 0.2 0.2 {}
 N 880 -770 880 -880 {lab=vdd}
 N 880 -740 920 -740 {lab=vdd}
 N 920 -740 920 -880 {lab=vdd}
@@ -90,8 +91,9 @@ T {ac-couples the load pmos gate} 1380 -665 0 0 0.2 0.2 {}
 N 1360 -740 1360 -710 {lab=gl}
 N 1360 -650 1360 -560 {lab=op}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -740 0 0 {name=XLP l=0.13u w=66u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {third of xmp} 1640 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -740 0 0 {name=XLP l=0.13u w=65u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {third of xmp, one 5 um finger
+beside each unit of xmp} 1640 -760 0 0 0.2 0.2 {}
 N 1560 -770 1560 -880 {lab=vdd}
 N 1560 -740 1600 -740 {lab=vdd}
 N 1600 -740 1600 -880 {lab=vdd}
@@ -102,7 +104,8 @@ N 1560 -560 1560 -480 {lab=op}
 N 1560 -480 1560 -450 {lab=op}
 T {voltage gain near 2, flat to 1.3 ghz} 1640 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -420 0 0 {name=XLN l=0.13u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {third of xmn, diode} 1640 -440 0 0 0.2 0.2 {}
+T {third of xmn, diode, one finger
+beside each 3-finger unit of xmn} 1640 -440 0 0 0.2 0.2 {}
 N 1520 -420 1500 -420 {lab=op}
 N 1500 -420 1500 -480 {lab=op}
 N 1500 -480 1560 -480 {lab=op}
@@ -117,9 +120,6 @@ N 100 -420 200 -420 {lab=rfin}
 N 200 -420 480 -420 {lab=rfin}
 N 480 -420 740 -420 {lab=rfin}
 N 740 -420 840 -420 {lab=rfin}
-C {sg13g2_pr/cap_cpara.sym} 100 -390 0 0 {name=XW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 -360 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {rfin routing} 85 -380 0 1 0.2 0.2 {}
 
 N 880 -560 1100 -560 {lab=op}
 C {lab_wire.sym} 1000 -560 0 0 {name=l7 sig_type=std_logic lab=op}
@@ -127,9 +127,6 @@ N 1100 -560 1100 20 {lab=op}
 N 1100 20 1100 380 {lab=op}
 N 1100 380 1100 740 {lab=op}
 N 1100 740 1100 1100 {lab=op}
-C {sg13g2_pr/cap_cpara.sym} 1100 1130 0 0 {name=XW2 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1100 1160 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {output node spans the array} 1120 1160 0 0 0.2 0.2 {}
 
 N 200 -420 200 -240 {lab=rfin}
 N 200 -240 200 -60 {lab=rfin}

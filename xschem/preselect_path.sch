@@ -48,8 +48,9 @@ N 540 100 760 100 {lab=n}
 N 760 100 880 100 {lab=n}
 C {sg13g2_pr/rppd.sym} 540 130 0 0 {name=XRN w=0.5u l=61u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {32 kohm, r_n c_n = 190 ns} 525 125 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 760 130 0 0 {name=XCN model=cap_cmim w=31.6u l=31.6u m=4 spiceprefix=X}
-T {6 pf, corner with r_n near 830 khz} 620 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 130 0 0 {name=XCN model=cap_cmim w=18.26u l=18.26u m=12 spiceprefix=X}
+T {6 pf as twelve 0.5 pf units of the
+common-centroid array, corner with r_n near 830 khz} 620 215 0 0 0.2 0.2 {}
 N 540 160 540 200 {lab=op}
 N 760 160 760 200 {lab=op}
 N 540 200 760 200 {lab=op}

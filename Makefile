@@ -2,6 +2,9 @@ CELLS := bias lnta preselect mixer ota cmfb tia_fb lo_div lo_drv atest_mux mode_
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/dabris.toml
+CORE_CONFIG := signoff/preselect.toml
+GDS := build/gds/preselect.gds
+EXTRACTED := build/extracted/preselect_merged.spice
 VENV := build/venv
 PYPACKAGES := numpy scipy scikit-rf pytest
 # ngspice runs at once: the clean-clone run of af3586b at four used 315 CPU-minutes against 313 at
@@ -11,9 +14,9 @@ JOBS ?= 8
 # the benches' post scripts run python3 from PATH, so the project's environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists setup test signoff check typical clean
+.PHONY: all netlists layout extracted setup test signoff check typical clean
 
-all: netlists ctrl
+all: netlists ctrl layout extracted
 
 include ctrl.mk
 include records.mk
@@ -35,17 +38,38 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(filter-out $(CELL
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
-test: setup netlists ctrl
+# the kit's klayout python, with its compiled files kept out of the kit
+layout: $(GDS)
+
+$(GDS): layout/preselect.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a python with the klayout module"; exit 1; }
+	@mkdir -p $(dir $@)
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/preselect.py $@
+
+# Magic's netlist of the core, its parallel fingers and units merged for the receiver benches
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) build/netlist/preselect.spice dabris/reduce.py | setup
+	signoff extract $(CORE_CONFIG) preselect
+	python3 -m dabris.reduce build/extracted/preselect.spice $@
+
+doc/preselect_layout.png: $(GDS) layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$(GDS) -rd png=$@
+
+test: setup netlists ctrl layout extracted
 	python3 -m pytest -q tests
 
-typical: setup netlists ctrl
-	signoff sim $(CONFIG) rx_twotone --corner tt --samples 0
+typical: setup netlists ctrl layout extracted
+	@echo "typical: rx_twotone, the whole receiver with the extracted core at tt (200 ns, tones at LO+10 and LO+30 MHz), takes about 5 minutes"
+	python3 -m dabris.typical $(CONFIG) rx_twotone
 
-signoff: setup netlists ctrl
+signoff: setup netlists ctrl layout extracted
+	signoff run -j $(JOBS) $(CORE_CONFIG)
 	signoff run -j $(JOBS) $(CONFIG)
 
-# what CI runs: unit tests, then the whole sign-off, then the open items
+# what CI runs: unit tests, then the core's sign-off and the receiver's, then the open items
 check: test
+	signoff run -j $(JOBS) $(CORE_CONFIG)
 	signoff run -j $(JOBS) $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -29,3 +29,16 @@ blocker-table: setup netlists ctrl
 	done; wait
 	python3 -m dabris.blocker_table doc/blocker_table.rst "Blocker path, commit $$(git rev-parse --short HEAD)" \
 	  $(foreach corner,$(BLOCKER_CORNERS),$(corner)=build/signoff/blocker.$(corner)/spec/blocker_nodes/$(corner))
+
+.PHONY: schematic-figures
+
+# outside CI: gain and compression on the preselect's schematic at every corner, beside the
+# extracted core's figures that `make check` gives
+schematic-figures: setup netlists ctrl layout
+	@mkdir -p build/signoff
+	for bench in rx_twotone rx_blocker; do \
+	  rm -rf build/signoff/schematic.$$bench; \
+	  signoff sim $(CONFIG) $$bench --schematic --samples 0 -j 3 --out build/signoff/schematic.$$bench \
+	    > build/signoff/schematic.$$bench.log 2>&1 & \
+	done; wait
+	cat build/signoff/schematic.rx_twotone/spec/values.csv build/signoff/schematic.rx_blocker/spec/values.csv

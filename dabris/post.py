@@ -178,7 +178,8 @@ def noise(folder, vdd, kelvin=None):
             "gain_est_db": 20 * np.log10(2 * gain), "mixer_factor": factor}
 
 
-BENCHES = {"rx_twotone": twotone, "rx_multitone": multitone, "rx_blocker": blocker, "pre_test": pre_test, "rx_noise": noise}
+BENCHES = {"rx_twotone": twotone, "rx_multitone": multitone, "rx_blocker": blocker, "pre_test": pre_test,
+           "core_test": pre_test, "rx_noise": noise}
 
 
 def main(argv):

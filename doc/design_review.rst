@@ -123,7 +123,10 @@ Second review
      - blocks gain and compression after layout
      - `rx_twotone`, `rx_blocker` and the model comparison take the preselect netlist extracted
        in the same run, and fail when it is missing.
-     - not built yet: the core is not drawn, and the case stands in `signoff/pending`
+     - `signoff/dabris.toml` gives the preselect its layout with `parasitics = "c"`, so every
+       receiver bench takes the netlist extracted from the GDS of the same run (Magic's, with
+       its parallel fingers merged by `dabris/reduce.py`), and a run without the layout fails
+       its lvs and pex checks. The model comparison is not built yet.
 
 Review of the revised plan
 --------------------------

@@ -39,7 +39,9 @@ devices to every receiver run. Eight units per device held the gm within 97 to 1
 64 devices and 17 mW, so the power row would have had 2 mW of margin. Six units gave 89 to 119 mS
 over the same seeds, no better than four within what sixteen samples can tell. A 5% higher
 target (r_0 of 0.85 um) kept every sample above 90 mS but raised the compression at tt from 0.76
-to 0.84 dB, so the target stays at 101.7 mS.
+to 0.84 dB, so the target stayed at 101.7 mS. It was raised to that r_0 later, once the drawn
+core's wiring had pushed the NF at ss_cold over its limit (see "NF at ss_cold with the extracted
+core").
 
 The project row `lnta_gm_mismatch` (LNTA gm over eight samples, 85 to 125 mS) now guards the
 servo in CI; the figures of record are those of the run named in the README.

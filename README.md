@@ -17,7 +17,7 @@ DABRIS is the current-mode input of the sub-GHz channel of a small-cell base-sta
  sclk sdi sload rst_n --> dabris_ctrl --> lnta_en pre_en test lo_en lo_rst atest_sel --> atest_mux --> atest
 ```
 
-Every block is transistors on the kit's sg13_lv MOS, rppd and cap_cmim, with the kit's `cparasitic` as estimated wire load. The leaf cells are xschem schematics in `xschem/`, drawn with wires and with repeated structures as subcells, and netlisted by the build. `spice/tia.spice` and `spice/dabris_rx.spice` are the hand-written levels above them. The controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through `d_cosim` with Icarus.
+Every block is transistors on the kit's sg13_lv MOS, rppd and cap_cmim, with the kit's `cparasitic` as estimated wire load in every cell but the drawn preselect core, which is simulated from its extracted layout. The leaf cells are xschem schematics in `xschem/`, drawn with wires and with repeated structures as subcells, and netlisted by the build. `spice/tia.spice` and `spice/dabris_rx.spice` are the hand-written levels above them. The controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through `d_cosim` with Icarus.
 
 The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bias`. It holds a replica pair of the LNTA nMOS, at the LNTA's own channel length, current density and output DC, at gm = 2 / r_0 with r_0 an rppd resistor and a 93 mV gate step between the two replicas. Every replica and mirror of the servo is four separate unit devices, because the kit draws one channel-length error per device whatever its width, and the units average it. The LNTA gm then holds 99 to 104 mS over the sign-off corners (`lnta_gm`) and 89 to 114 mS over the mismatch samples (`lnta_gm_mismatch`), and the gain follows R_F. The preselect's output carries a diode-connected copy of G_M,P at a third of its size, which holds its voltage gain near 2 from 1 MHz to 1.3 GHz, so `op` swings about 0.12 V under the blocker instead of 0.3 V.
 
@@ -91,13 +91,18 @@ Eight bits are shifted in MSB first on rising `sclk`. A rising `sload` applies t
 
 ## Use
 
-The project needs the `signoff` command, which judges every row of the specification over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice with the kit's OSDI models, xschem, Icarus Verilog, netgen and the IHP SG13G2 kit under `PDK_ROOT`.
+The project needs the `signoff` command, which judges every row of the specification over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice with the kit's OSDI models, xschem, Icarus Verilog, KLayout with a Python that has its `klayout` module (named by `PYTHON_EXE`), Magic, netgen and the IHP SG13G2 kit under `PDK_ROOT`.
 
-    make typical        # sets up Python, builds the netlists and the controller, runs the whole receiver at tt
-    make test           # unit tests of the measurement code, the tables, the controller cosimulation and the NF deck
-    make check          # what CI runs: the tests, then the whole signoff run (eight runs at once, JOBS=8), then signoff/pending
+    make typical        # sets up Python, builds the netlists, the controller and the core's layout, runs the whole receiver at tt
+    make test           # unit tests of the measurement code, the tables, the controller cosimulation, the NF deck and make typical
+    make check          # what CI runs: the tests, the core's signoff run, the receiver's signoff run (eight runs at once, JOBS=8), then signoff/pending
+    make layout         # the preselect core's GDS, build/gds/preselect.gds, from layout/preselect.py
+    make doc/preselect_layout.png  # the layout's picture, drawn from that GDS by KLayout
+    make schematic-figures  # outside CI: gain and compression at every corner with the preselect's schematic
     make blocker-table  # outside CI: the blocker path stage by stage at tt and ss_cold, into doc/blocker_table.rst
     make crossed        # outside CI: each block bench at the crossed corners, into doc/crossed_corners.rst
+
+`make typical` is a first look, not a sign-off. It prints what it runs and about how long it takes, runs `rx_twotone` at tt through `signoff sim`, and ends with exit 0 once every row of that bench has a figure, naming the rows that the design misses at tt. It exits 1 when the build, the simulation or a figure fails. `make check` is the sign-off over every corner and mismatch sample.
 
 `make setup` makes a virtual environment in `build/venv` with numpy, scipy, scikit-rf and pytest from PyPI. One bench at one corner runs with `signoff sim signoff/dabris.toml BENCH --corner tt --samples 0`.
 
@@ -110,6 +115,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | rx_blocker | whole receiver, wanted tone alone, then the blocker at LO+80 MHz (`pblk_dbm`) from 200 ns, 350 ns | comp_db, settle_db |
 | rx_noise | 140 ns of the RF cells, LO and mixer with a tone at LO+10 MHz, the TIA inputs shown by their 10 MHz impedance, then .noise of the RF part at LO+10 MHz with the notch paths and the mixer input shown by their translated impedance from that run, and of the TIA at 10 MHz | nf_db (estimate), nf_rf_db, gain_est_db, mixer_factor |
 | pre_test | bias, disabled LNTA, preselect and LO generation: .ac at 1 MHz in test mode, transient at LO+300 MHz in normal mode | g_err_pct, g_norm_ms, vg_peak_v |
+| core_test | `signoff/preselect.toml`: the extracted preselect alone, with `ib` and `vzg` from the bias cell, `vhold` and `tst` from the bench and the four LO phases through inverters like the notch drivers of `lo_drv`, test mode and normal mode as in `pre_test` | g_err_pct, g_norm_ms, loz_peak_v |
 | tia_loop | Middlebrook loop gain of the differential and common-mode loops with the mixer | pm_dm_deg, pm_cm_deg, f0_mhz, q |
 | tia_start | supply ramp of bias and both TIAs | cm_err_mv |
 | bias_start | supply ramp of bias with the cells it feeds | start_ns, servo_ns |
@@ -138,7 +144,29 @@ Each ngspice run is single-threaded and `make check` runs eight at once on the e
 
 ## Drawn core
 
-The preselect (G_M,P, its switches and the common-centroid C_N array) is the one cell to be drawn. It is not drawn yet, so every figure here is from its schematic. Once it is, `rx_twotone`, `rx_blocker` and the model comparison take the preselect netlist extracted in the same run, and a run without that netlist fails rather than falling back to the schematic. The core also gets its own configuration of kind analog for DRC, LVS and extraction.
+The preselect is the one drawn cell. `layout/preselect.py` places the kit's PCells (library SG13_dev) one at a time and draws the wires between them, and `make layout` writes `build/gds/preselect.gds`. The picture is drawn from that GDS by `make doc/preselect_layout.png`.
+
+![preselect layout](doc/preselect_layout.png)
+
+| Part | Drawing |
+|---|---|
+| C_N | 48 units of 0.5 pF (cap_cmim, 18.26 um square), twelve per path, in an 8 by 6 common-centroid core with a ring of 32 dummies. Every row is palindromic and holds two units of each path, so each path's centroid is the array's centre. The bottom plates share one Metal5 sheet on `op`, the dummies have both plates on `op`, and each core row carries one TopMetal2 track per path, in an order that alternates from row to row. The unit count sets C_N in 0.5 pF steps |
+| R_N | The four 61 um rppd bars side by side with a dummy at each end |
+| Switches | The four 40 um switches in one row, their `rfin` strips on one thin Metal1 hub below the row and their n strips strapped above it, each n line the same length to its collector |
+| G_M,P | The nMOS as five 3-finger units alternating with the five single fingers of its diode load, the pMOS as thirteen 3-finger units alternating with the thirteen of its load |
+| Test mode | The hold devices and their gate driver in a group of their own beside the switch row, the driver's pMOS in an NWell tied to `vhold` |
+| Bias | R_GP and R_GL each as ten 77 um bars in series, beside C_GP and C_GL |
+
+The cell is 378.2 by 170.5 um (64,483 um2). `signoff/preselect.toml` judges it alone: DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction with `parasitics = "c"`, and the row `testmode_core` from `core_test` on the extracted netlist. The planted layout fault `cn_wrong_path` wires one C_N unit to the wrong path and must fail LVS. The extracted wiring capacitance on the main nets is below, from the same layout.
+
+| Net | Wiring capacitance | Largest parts |
+|---|---|---|
+| rfin | 66.7 fF | vss 19.4, n0 17.4 (the hold device), gp 9.2, n1 to n3 4.4 each, op 2.6 |
+| op | 648.5 fF | vss 355.5 (the array's Metal5 sheet) |
+| n0 to n3 | 299.0, 256.4, 261.9, 250.3 fF | each other 55 to 73, op 51 to 69 |
+| gp | 65.0 fF | vss 37.2 (C_GP's bottom plate) |
+
+In `signoff/dabris.toml` the preselect has its layout, `parasitics = "c"` and `extracted = "build/extracted/preselect_merged.spice"`, so every receiver bench simulates the drawn core, and a run without the layout fails its lvs and pex checks. That netlist is Magic's (from `signoff extract`), with the parallel fingers and capacitor units that Magic writes one by one merged by `dabris/reduce.py` into devices with m. ngspice simulates m copies exactly as that many devices, and the kit's model gives a multi-finger device (ng) less gate-drain capacitance than its fingers drawn apart, so the fingers keep their own size. Alone on this machine at tt, `rx_twotone` on the merged netlist of the first drawn layout took 259 s against 309 s on Magic's, with the same gain (29.538 dB) and flatness (3.36035 dB) to every printed digit, and the core alone gave the same input admittance at 1 MHz, 1 GHz and 2 GHz to seven digits.
 
 ## Documents
 

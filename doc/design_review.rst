@@ -125,8 +125,9 @@ Second review
        in the same run, and fail when it is missing.
      - `signoff/dabris.toml` gives the preselect its layout with `parasitics = "c"`, so every
        receiver bench takes the netlist extracted from the GDS of the same run (Magic's, with
-       its parallel fingers merged by `dabris/reduce.py`), and a run without the layout fails
-       its lvs and pex checks. The model comparison is not built yet.
+       its parallel fingers merged by `dabris/reduce.py`). signoff checks that netlist
+       against the GDS before each run, and a run without the GDS gives no figure. The model
+       comparison is not built yet.
 
 Review of the revised plan
 --------------------------

@@ -166,7 +166,7 @@ The cell is 378.2 by 170.5 um (64,483 um2). `signoff/preselect.toml` judges it a
 | n0 to n3 | 299.0, 256.4, 261.9, 250.3 fF | each other 55 to 73, op 51 to 69 |
 | gp | 65.0 fF | vss 37.2 (C_GP's bottom plate) |
 
-In `signoff/dabris.toml` the preselect has its layout, `parasitics = "c"` and `extracted = "build/extracted/preselect_merged.spice"`, so every receiver bench simulates the drawn core, and a run without the layout fails its lvs and pex checks. That netlist is Magic's (from `signoff extract`), with the parallel fingers and capacitor units that Magic writes one by one merged by `dabris/reduce.py` into devices with m. ngspice simulates m copies exactly as that many devices, and the kit's model gives a multi-finger device (ng) less gate-drain capacitance than its fingers drawn apart, so the fingers keep their own size. Alone on this machine at tt, `rx_twotone` on the merged netlist of the first drawn layout took 259 s against 309 s on Magic's, with the same gain (29.538 dB) and flatness (3.36035 dB) to every printed digit, and the core alone gave the same input admittance at 1 MHz, 1 GHz and 2 GHz to seven digits.
+In `signoff/dabris.toml` the preselect has its layout, `parasitics = "c"` and `extracted = "build/extracted/preselect_merged.spice"`, so every receiver bench simulates the drawn core. Before it simulates that netlist, signoff extracts the GDS again and refuses a netlist that is not an extraction of it, and a run without the GDS gives no figure (tried here with `pre_test` at tt). That netlist is Magic's (from `signoff extract`), with the parallel fingers and capacitor units that Magic writes one by one merged by `dabris/reduce.py` into devices with m. ngspice simulates m copies exactly as that many devices, and the kit's model gives a multi-finger device (ng) less gate-drain capacitance than its fingers drawn apart, so the fingers keep their own size. Alone on this machine at tt, `rx_twotone` on the merged netlist of the first drawn layout took 259 s against 309 s on Magic's, with the same gain (29.538 dB) and flatness (3.36035 dB) to every printed digit, and the core alone gave the same input admittance at 1 MHz, 1 GHz and 2 GHz to seven digits.
 
 ## Documents
 

@@ -83,3 +83,13 @@ machine's. The same deck has also taken up to a third more CPU from one hour to 
 `rx_twotone` at tt in the run of af3586b, 389 s in development the same day). The last two readings
 are within the budget and the others within 10% of it, so the decks are left as they are, and any
 further cut takes only simulated time that no row needs.
+
+With the preselect drawn, every receiver bench simulates its extracted netlist, and `.ci/run` also
+runs the core's own configuration (DRC, LVS, extraction, four `core_test` runs and a planted layout
+fault). Magic writes every finger and capacitor unit of the core as its own device, 162 transistors
+where the schematic has 20, and `rx_twotone` at tt then took 309 CPU-seconds alone against about
+260 for the schematic. With the parallel devices merged into devices with m (`dabris/reduce.py`)
+it took 259 s, with the same figures to every printed digit. Clean-clone runs measured 192
+CPU-minutes (0c80d82, 11,464 s user, 72 s system, 31.0 min), whose planted fault
+`test_short_path1` stopped before its runs, and 235 (5acf98d, 14,024 s user, 88 s system,
+37.1 min) with every fault run. Both are within the budget.

@@ -19,50 +19,54 @@ DABRIS is the current-mode input of the sub-GHz channel of a small-cell base-sta
 
 Every block is transistors on the kit's sg13_lv MOS, rppd and cap_cmim, with the kit's `cparasitic` as estimated wire load in every cell but the drawn preselect core, which is simulated from its extracted layout. The leaf cells are xschem schematics in `xschem/`, drawn with wires and with repeated structures as subcells, and netlisted by the build. `spice/tia.spice` and `spice/dabris_rx.spice` are the hand-written levels above them. The controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through `d_cosim` with Icarus.
 
-The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bias`. It holds a replica pair of the LNTA nMOS, at the LNTA's own channel length, current density and output DC, at gm = 2 / r_0 with r_0 an rppd resistor and a 93 mV gate step between the two replicas. Every replica and mirror of the servo is four separate unit devices, because the kit draws one channel-length error per device whatever its width, and the units average it. The LNTA gm then holds 99 to 104 mS over the sign-off corners (`lnta_gm`) and 89 to 114 mS over the mismatch samples (`lnta_gm_mismatch`), and the gain follows R_F. The preselect's output carries a diode-connected copy of G_M,P at a third of its size, which holds its voltage gain near 2 from 1 MHz to 1.3 GHz, so `op` swings about 0.12 V under the blocker instead of 0.3 V.
+The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bias`. It holds a replica pair of the LNTA nMOS, at the LNTA's own channel length, current density and output DC, at gm = 2 / r_0 with r_0 an rppd resistor and a 93 mV gate step between the two replicas. Every replica and mirror of the servo is four separate unit devices, because the kit draws one channel-length error per device whatever its width, and the units average it. The LNTA gm then holds 103.9 to 107.5 mS over the sign-off corners (`lnta_gm`) and 93.0 to 118.7 mS over the mismatch samples (`lnta_gm_mismatch`), and the gain follows R_F. The preselect's output carries a diode-connected copy of G_M,P at a third of its size, which holds its voltage gain near 2 from 1 MHz to 1.3 GHz, so `op` swings about 0.12 V under the blocker instead of 0.3 V.
 
 ## Results
 
-Figures of the schematic (no layout is drawn yet) from the whole `signoff run signoff/dabris.toml` inside `.ci/run` on a clean clone of commit d507064, run on 8 cores with an empty HOME, which ended SIGNOFF OPEN. The worst corner is the one farthest toward the limit. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figures. The project's own rows follow the locked ones.
+Figures from the whole `signoff run signoff/dabris.toml` inside `.ci/run` on a clean clone of commit 5acf98d, run on 8 cores with an empty HOME, which ended SIGNOFF OPEN. Every receiver bench in it simulates the drawn preselect from its extracted layout and the other cells from their schematics (signoff's `netlist` column reads "schematic" because those cells have no layout). The schematic column repeats gain and compression with the preselect's schematic in its place, from `make schematic-figures` run here on commit 0c80d82, whose circuits and layout are those of 5acf98d. The worst corner is the one farthest toward the limit. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figures. The project's own rows follow the locked ones.
 
-| Row | Limit | tt | Worst corner | Mismatch | Status |
-|---|---|---|---|---|---|
-| gain | 26 dB min | 29.75 | 27.38 (ss_cold) |  | met |
-| flatness | -3 to 3 dB | 3.34 | 4.68 (ss_hot) |  | missed at ss_cold, ss_hot, tt |
-| s11 | -10 dB max | -8.42 | -7.47 (ss_hot) |  | missed at every corner |
-| compression | 1 dB max | 0.749 | 5.18 (ss_cold) |  | missed at ss_cold, ss_hot |
-| nf | 6.5 dB max | 5.61 | 6.44 (ss_cold) |  | met |
-| testmode | 15 % max | 6.33 | 8.34 (ss_cold) |  | met |
-| power | 56 mW max | 44.41 |  |  | met |
-| nf_stretch | 5 dB max | 5.61 |  |  | missed at tt, stretch, gates nothing |
-| compression_stretch | 1 dB max | 2.32 |  |  | missed at tt, stretch, gates nothing |
-| function_tt | 26 dB min | 29.75 |  |  | met |
-| function_q | 26 dB min | 29.76 | 27.67 (ss_cold) |  | met |
-| testmode_mismatch | 15 % max |  |  | 11.24 (8 samples, 1.80 to 11.24) | met |
-| compression_mismatch | 1 dB max |  |  | 0.833 (4 samples, 0.653 to 0.833) | met |
-| tia_dm_stability | 45 deg min | 68.06 | 66.10 (ss_hot) |  | met |
-| tia_cm_stability | 45 deg min | 74.99 | 70.19 (ff_cold) |  | met |
-| bias_startup | 1000 ns max | 43.2 | 99.1 (ss_cold) |  | met |
-| model_gain | 1 dB max | | | | not built yet |
-| logic_bench | 0 max | | | | not built yet |
-| logic_reset | 0 max | | | | not built yet |
-| logic_route | 0 max | | | | not built yet |
-| logic_setup | 0 ns min | | | | not built yet |
-| logic_hold | 0 ns min | | | | not built yet |
-| tia_startup | 50 mV max | 3.33 | 7.31 (ff_cold) |  | met |
-| lnta_gm | 90 mS min | 101.7 | 98.96 (ff_cold) |  | met |
-| lnta_gm_mismatch | 85 to 125 mS |  |  | 88.96 to 114.0 (8 samples) | met |
-| atest_route | 5 mV max | 0.446 | 0.700 (ss_cold) |  | met |
-| atest_open | 5 mV max | 0.000267 | 0.000613 (ff_cold) |  | met |
-| lo_gap | 5 ps min | 15.01 | 7.41 (ff_cold) |  | met |
-| lo_duty | 20 to 25 % | 23.40 | 24.19 (ff_cold) |  | met |
-| lo_order | 1 min | 1 | 1 (tt) |  | met |
-| lo_stop | 50 mV max | 0.452 | 0.585 (ss_hot) |  | met |
-| lo_toggle | 1 min at 2.6 GHz |  | 1 (ss_hot) |  | met |
+| Row | Limit | tt | Worst corner | Mismatch | Schematic, tt and worst | Status |
+|---|---|---|---|---|---|---|
+| gain | 26 dB min | 29.85 | 27.32 (ss_cold) |  | 30.04, 27.51 (ss_cold) | met |
+| flatness | -3 to 3 dB | 3.40 | 4.70 (ss_hot) |  |  | missed at ss_cold, ss_hot, tt |
+| s11 | -10 dB max | -8.75 | -7.66 (ss_hot) |  |  | missed at ss_cold, ss_hot, tt |
+| compression | 1 dB max | 0.798 | 5.41 (ss_cold) |  | 0.815, 5.34 (ss_cold) | missed at ss_cold, ss_hot |
+| nf | 6.5 dB max | 5.61 | 6.49 (ss_cold) |  |  | met |
+| testmode | 15 % max | 4.66 | 9.99 (ss_hot) |  |  | met |
+| power | 56 mW max | 45.87 |  |  |  | met |
+| nf_stretch | 5 dB max | 5.61 |  |  |  | missed at tt, stretch, gates nothing |
+| compression_stretch | 1 dB max | 2.16 |  |  | 2.45 | missed at tt, stretch, gates nothing |
+| function_tt | 26 dB min | 29.85 |  |  | 30.04 | met |
+| function_q | 26 dB min | 29.86 | 27.61 (ss_cold) |  | 30.05, 27.81 (ss_cold) | met |
+| testmode_mismatch | 15 % max |  |  | 6.75 (8 samples, 0.95 to 6.75) |  | met |
+| compression_mismatch | 1 dB max |  |  | 0.900 (4 samples, 0.662 to 0.900) |  | met |
+| tia_dm_stability | 45 deg min | 68.06 | 66.10 (ss_hot) |  |  | met |
+| tia_cm_stability | 45 deg min | 74.99 | 70.19 (ff_cold) |  |  | met |
+| bias_startup | 1000 ns max | 43.2 | 99.1 (ss_cold) |  |  | met |
+| model_gain | 1 dB max | | | | | not built yet |
+| logic_bench | 0 max | | | | | not built yet |
+| logic_reset | 0 max | | | | | not built yet |
+| logic_route | 0 max | | | | | not built yet |
+| logic_setup | 0 ns min | | | | | not built yet |
+| logic_hold | 0 ns min | | | | | not built yet |
+| tia_startup | 50 mV max | 3.33 | 7.31 (ff_cold) |  |  | met |
+| lnta_gm | 90 mS min | 106.3 | 103.9 (ff_cold) |  |  | met |
+| lnta_gm_mismatch | 85 to 125 mS |  |  | 92.99 to 118.7 (8 samples) |  | met |
+| atest_route | 5 mV max | 0.446 | 0.700 (ss_cold) |  |  | met |
+| atest_open | 5 mV max | 0.000267 | 0.000613 (ff_cold) |  |  | met |
+| lo_gap | 5 ps min | 15.02 | 7.41 (ff_cold) |  |  | met |
+| lo_duty | 20 to 25 % | 23.40 | 24.19 (ff_cold) |  |  | met |
+| lo_order | 1 min | 1 | 1 (tt) |  |  | met |
+| lo_stop | 50 mV max | 0.429 | 0.556 (ss_hot) |  |  | met |
+| lo_toggle | 1 min at 2.6 GHz |  | 1 (ss_hot) |  |  | met |
 
-`rx_noise` shows the notch paths and the mixer input by their translated impedance from its own transient and refers the baseband noise through that transient's conversion. Its `gain_est_db` reads 29.78, 28.93, 27.42 and 29.02 dB at tt, ss_hot, ss_cold and ff_cold against 29.75, 28.90, 27.38 and 28.99 dB from `rx_twotone`, within 0.04 dB. The notch gate peaks at 1.646 V at ff_cold and at tt (`vg_peak_v` of `pre_test`); over the mismatch samples at tt it reaches 1.654 V.
+The drawn core alone, `signoff run signoff/preselect.toml` in the same `.ci/run`, ended SIGNOFF PASS: DRC and LVS clean, and `testmode_core` at 1.28, 7.54, 3.43 and 12.92% at tt, ss_hot, ss_cold and ff_cold against 15%. The core is 378.2 by 170.5 um (64,483 um2), of which the C_N array with its dummies takes about half.
 
-Both planted faults were caught in that run (`rf_half` fails `function_tt`, `test_short_path1` fails `testmode`), and its 85 unit tests passed.
+The drawn core moved the gain by -0.18 to -0.21 dB and the compression by -0.10 (ff_cold) to +0.07 dB (ss_cold), and it pushed the NF at ss_cold past its limit, which the LNTA's 4% higher gm brought back (see "NF at ss_cold with the extracted core" in `doc/failures/`).
+
+`rx_noise` shows the notch paths and the mixer input by their translated impedance from its own transient and refers the baseband noise through that transient's conversion. Its `gain_est_db` reads 29.87, 28.82, 27.35 and 29.17 dB at tt, ss_hot, ss_cold and ff_cold against 29.85, 28.80, 27.32 and 29.15 dB from `rx_twotone`, within 0.03 dB. The notch gate peaks at 1.628 V at ff_cold (`vg_peak_v` of `pre_test`); over the mismatch samples at tt it reaches 1.640 V.
+
+All three planted faults were caught in that run (`rf_half` fails `function_tt`, `test_short_path1` fails `testmode`, `cn_wrong_path` fails the core's `lvs`), and its 102 unit tests passed.
 
 ## Pins
 
@@ -128,19 +132,20 @@ Conversion gain is the differential output amplitude at the baseband tone over h
 
 Every bench runs with a relative tolerance of 5e-3 and the KLU solver, but for `rx_noise`, whose `.noise` runs only with the sparse solver. The clock comes from a behavioural source with raised-cosine edges, whose 10-90% time equals that of a 30 ps linear edge (`benches/include/clock.spice`). It sets no breakpoints, so ngspice no longer restarts its time step at each clock edge. Against the pulse clock at a tolerance of 3e-3, one run at tt moved the gain by +0.002 dB, the Q gain by +0.008 dB, the flatness by -0.002 dB and the compression by -0.013 dB (-0.017 dB at -5 dBm), and the test-mode error from 6.25 to 6.33%. `lo_check` steps at 4 ps, which moved the smallest gap at ff_cold by +0.05 ps against 2 ps. The receiver transients use trapezoidal integration. On the first cut at tt, the 200 ns trapezoidal `rx_twotone` gave 27.4307 dB of gain and 3.2195 dB of flatness against 27.4223 and 3.2159 dB from the 300 ns gear run, and the 350 ns trapezoidal `rx_blocker` gave 3.6887 dB of compression (4.5438 dB at -5 dBm) against 3.6906 (4.5350) from the 500 ns gear run. One trapezoidal `rx_twotone` run took 435 CPU-seconds and one gear run 833, with six runs sharing the eight cores.
 
-Each ngspice run is single-threaded and `make check` runs eight at once on the eight cores. signoff reports no CPU time per run, so the table gives the time from each run folder's deck to its log in the clean-clone run of d507064, rows, samples and planted faults together. These times add up to 183 min against the 184 CPU-minutes that /usr/bin/time measured for the whole `.ci/run`.
+Each ngspice run is single-threaded and `make check` runs eight at once on the eight cores. signoff reports no CPU time per run, so the table gives the time from each run folder's deck to its log in the clean-clone run of 5acf98d, rows, samples and planted faults together, for both configurations. These times add up to 235 min against the 235 CPU-minutes that /usr/bin/time measured for the whole `.ci/run`.
 
 | Bench | Runs | Simulated | One run | Bench |
 |---|---|---|---|---|
-| rx_blocker | 9 (four corners, four samples, -5 dBm at tt) | 350 ns | 353 to 499 s | 65 min |
-| rx_multitone | 4 | 500 ns | 519 to 667 s | 38 min |
-| pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 125 to 187 s | 43 min |
-| rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 200 to 254 s | 18 min |
-| lo_check | 5 (four corners, ss_hot also at 2.6 GHz) | 50 ns of the LO cells and their loads | 87 to 99 s | 7.8 min |
-| rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 132 to 171 s | 10 min |
-| tia_loop, tia_start, bias_start, lnta_ac, atest_check | 28 | .ac, .op and supply ramps | 8 s or less | 1.3 min |
+| rx_blocker | 9 (four corners, four samples, -5 dBm at tt) | 350 ns | 395 to 571 s | 76 min |
+| pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 188 to 249 s | 60 min |
+| rx_multitone | 4 | 500 ns | 596 to 822 s | 44 min |
+| rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 233 to 322 s | 23 min |
+| rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 197 to 226 s | 14 min |
+| lo_check | 5 (four corners, ss_hot also at 2.6 GHz) | 50 ns of the LO cells and their loads | 92 to 112 s | 8.5 min |
+| core_test | 4 | .ac and 200 ns of the preselect alone | 115 to 132 s | 8.3 min |
+| tia_loop, tia_start, bias_start, lnta_ac, atest_check | 28 | .ac, .op and supply ramps | 9 s or less | 1.5 min |
 
-`.ci/run` on a clean clone of commit d507064 with an empty HOME (package installs, unit tests, the whole signoff run and both planted faults) took 27.5 min of wall time and 184 CPU-minutes (10,960 s user, 66 s system) on 8 cores, against the plan's 240 CPU-minutes. The same decks read 230 CPU-minutes in the clean-clone run of ac915e6, 227 in that of e209cd0, 242 in that of c3d30c5, 253 in that of 504b672 and 192 in that of 7258092 (29.3 min of wall time), with equal figures, so the spread from run to run is more than a quarter of the budget. `doc/failures/cpu_budget.rst` keeps the measurements.
+`.ci/run` on a clean clone of commit 5acf98d with an empty HOME (package installs, unit tests, the core's signoff run with its DRC, LVS and planted fault, the receiver's signoff run and its two planted faults) took 37.1 min of wall time and 235 CPU-minutes (14,024 s user, 88 s system) on 8 cores, against the plan's 240 CPU-minutes. The clean-clone run of 0c80d82, with the same decks but without the four `pre_test` runs of `test_short_path1`, read 192 CPU-minutes in 31.0 min, and the same receiver decks on the schematic core read 184 to 253 CPU-minutes in earlier runs, so the spread from run to run is about a quarter of the budget. `doc/failures/cpu_budget.rst` keeps the measurements.
 
 ## Drawn core
 

@@ -60,7 +60,7 @@ test: setup netlists ctrl layout extracted
 	python3 -m pytest -q tests
 
 typical: setup netlists ctrl layout extracted
-	@echo "typical: rx_twotone, the whole receiver with the extracted core at tt (200 ns, tones at LO+10 and LO+30 MHz), takes about 5 minutes"
+	@echo "typical: rx_twotone, the whole receiver with the extracted core at tt (200 ns, tones at LO+10 and LO+30 MHz), takes about 5 minutes on one core of this machine"
 	python3 -m dabris.typical $(CONFIG) rx_twotone
 
 signoff: setup netlists ctrl layout extracted

@@ -22,6 +22,7 @@ rtia_q ib_tia_q 0 12k
 clnta ib_lnta 0 1p
 ccm vcm 0 1p
 ccmbb vcm_bb 0 1p
+
 * four 25% phases with raised-cosine edges, stopped in test mode
 .param t_rc = {t_edge*0.8/0.59}
 .func ramp(y) {0.5*(1 - cos(pi*min(max(y/t_rc, 0), 1)))}
@@ -59,7 +60,7 @@ let g_test_ms = real(y_test) * 1000
 echo "g_test_ms = $&g_test_ms"
 
 alter vmode dc = 0
-save v(rfin) i(vprobe) v(loz0) v(loz1)
+save v(rfin) i(vprobe) v(loz0)
 tran 10p 200n 0
 meas tran loz_peak_v max v(loz0) from=100n to=200n
 linearize v(rfin) i(vprobe)

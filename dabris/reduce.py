@@ -2,7 +2,7 @@
 
 Run as `python3 -m dabris.reduce IN.spice OUT.spice`. Magic writes every finger of a PCell
 transistor and every unit of a capacitor array as a device of its own, which makes each receiver
-transient about 1.4 times as slow. Devices on the same nets with the same model and size are
+transient about 1.2 times as slow. Devices on the same nets with the same model and size are
 written as one with m, which ngspice simulates exactly as that many copies. The fingers keep
 their own w and ng, since the kit's model gives a multi-finger device (ng) less gate-drain
 capacitance than the same fingers drawn apart, and their junction areas and perimeters are

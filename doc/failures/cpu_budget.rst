@@ -93,3 +93,7 @@ it took 259 s, with the same figures to every printed digit. Clean-clone runs me
 CPU-minutes (0c80d82, 11,464 s user, 72 s system, 31.0 min), whose planted fault
 `test_short_path1` stopped before its runs, and 235 (5acf98d, 14,024 s user, 88 s system,
 37.1 min) with every fault run. Both are within the budget.
+The clean-clone run of 556f880, whose decks and figures equal those of 5acf98d, read 266
+CPU-minutes (15,876 s user, 99 s system, 41.5 min of wall time), 11% over the budget, with every
+bench about 13% slower than in the run of 5acf98d. That is outside the 10% band, so the budget is
+back in `signoff/pending` until a run reads within it or simulated time that no row needs is found.

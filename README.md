@@ -145,7 +145,7 @@ Each ngspice run is single-threaded and `make check` runs eight at once on the e
 | core_test | 4 | .ac and 200 ns of the preselect alone | 115 to 132 s | 8.3 min |
 | tia_loop, tia_start, bias_start, lnta_ac, atest_check | 28 | .ac, .op and supply ramps | 9 s or less | 1.5 min |
 
-`.ci/run` on a clean clone of commit 5acf98d with an empty HOME (package installs, unit tests, the core's signoff run with its DRC, LVS and planted fault, the receiver's signoff run and its two planted faults) took 37.1 min of wall time and 235 CPU-minutes (14,024 s user, 88 s system) on 8 cores, against the plan's 240 CPU-minutes. The clean-clone run of 0c80d82, with the same decks but without the four `pre_test` runs of `test_short_path1`, read 192 CPU-minutes in 31.0 min, and the same receiver decks on the schematic core read 184 to 253 CPU-minutes in earlier runs, so the spread from run to run is about a quarter of the budget. `doc/failures/cpu_budget.rst` keeps the measurements.
+`.ci/run` on a clean clone of commit 5acf98d with an empty HOME (package installs, unit tests, the core's signoff run with its DRC, LVS and planted fault, the receiver's signoff run and its two planted faults) took 37.1 min of wall time and 235 CPU-minutes (14,024 s user, 88 s system) on 8 cores, against the plan's 240 CPU-minutes. The clean-clone run of 0c80d82, with the same decks but without the four `pre_test` runs of `test_short_path1`, read 192 CPU-minutes in 31.0 min, and the same receiver decks on the schematic core read 184 to 253 CPU-minutes in earlier runs, so the spread from run to run is about a quarter of the budget. The clean-clone run of 556f880, with the same decks and figures, read 266 CPU-minutes (15,876 s user, 99 s system, 41.5 min of wall time), 11% over the budget with every bench about 13% slower, so the budget stands in `signoff/pending` again. `doc/failures/cpu_budget.rst` keeps the measurements.
 
 ## Drawn core
 

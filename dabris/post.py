@@ -37,21 +37,26 @@ def _vdd():
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
 
 
+def echoed(text, name, source="log"):
+    """The one figure printed in text as `name = number`."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasureError(f"{source}: expected one line '{name} = number', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{source}: '{name} = {found[0]}' is not a number") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{source}: {name} is {value}")
+    return value
+
+
 def logged(folder, name):
     """A figure that the deck printed into run.log as `name = number`."""
     path = folder / "run.log"
     if not path.is_file():
         raise MeasureError(f"{path}: no run log")
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(errors="replace"))
-    if len(found) != 1:
-        raise MeasureError(f"{path}: expected one line '{name} = number', found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"{path}: '{name} = {found[0]}' is not a number") from None
-    if not np.isfinite(value):
-        raise MeasureError(f"{path}: {name} is {value}")
-    return value
+    return echoed(path.read_text(errors="replace"), name, str(path))
 
 
 def channel_gain(waves, plus, minus, f_bb, start):
@@ -122,6 +127,20 @@ def blocker(folder, vdd):
     }
 
 
+IIP3_TONE_DBM = -15.0
+
+
+def iip3(folder, vdd):
+    """Third-order product at LO+10 MHz of two tones at LO+80 and LO+150 MHz, per volt of tone EMF cubed."""
+    waves = read_wrdata(folder / "iip3.txt", ["v(out_ip)", "v(out_in)"])
+    product = abs(measure.tone(waves.time, waves["v(out_ip)"], 10e6, SETTLE, SETTLE + WINDOW)
+                  - measure.tone(waves.time, waves["v(out_in)"], 10e6, SETTLE, SETTLE + WINDOW))
+    if not product > 0:
+        raise MeasureError("no third-order product at the baseband tone")
+    emf = measure.source_emf_peak(IIP3_TONE_DBM)
+    return {"im3_out_v": product, "tone_dbm": IIP3_TONE_DBM, "im3_per_emf3": product / emf**3}
+
+
 def pre_test(folder, vdd):
     waves = read_wrdata(folder / "normal.txt", ["v(rfin)", "i(vprobe)"])
     f = F_LO + 300e6
@@ -179,7 +198,7 @@ def noise(folder, vdd, kelvin=None):
 
 
 BENCHES = {"rx_twotone": twotone, "rx_multitone": multitone, "rx_blocker": blocker, "pre_test": pre_test,
-           "core_test": pre_test, "rx_noise": noise}
+           "core_test": pre_test, "rx_noise": noise, "rx_iip3": iip3}
 
 
 def main(argv):

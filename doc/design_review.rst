@@ -127,7 +127,8 @@ Second review
        receiver bench takes the netlist extracted from the GDS of the same run (Magic's, with
        its parallel fingers merged by `dabris/reduce.py`). signoff checks that netlist
        against the GDS before each run, and a run without the GDS gives no figure. The model
-       comparison is not built yet.
+       bench takes the same cells through signoff's netlist and compares the model with the
+       `rx_twotone` deck run on them (`model_gain`).
 
 Review of the revised plan
 --------------------------

@@ -36,7 +36,9 @@ module dabris_ctrl (
 
     // The epoch bits tell the sclk domain that a load happened since its
     // last edge. The first edge after a load restarts the count at one, so
-    // the counter never needs a clear from the sload domain.
+    // the counter never needs a clear from the sload domain. A load sets its
+    // epoch unlike the sclk side's rather than toggling it, because a second
+    // load with no edge between would toggle the two back into agreement.
     wire new_word = shift_epoch != load_epoch;
 
     always_ff @(posedge sclk or negedge rst_n) begin
@@ -71,7 +73,7 @@ module dabris_ctrl (
             lo_rst_n   <= 1'b1;
             atest_sel  <= 2'b00;
         end else begin
-            load_epoch <= !load_epoch;
+            load_epoch <= !shift_epoch;
             if (word_complete) begin
                 lnta_off  <= !shift[0] || shift[2];
                 pre_off   <= !shift[1];

@@ -1,0 +1,168 @@
+"""Records too long for CI, from the model with the block parameters of a finished signoff run."""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+from . import model_bench
+from .measure import MeasureError
+from .post import echoed
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+BLOCKER_DBM = [-8.0, -5.0]
+BLOCKER_MHZ = list(range(20, 201, 10))
+OFFSET_MHZ = [x / 2 for x in range(-80, 81) if x]
+TABLE_MHZ = [20, 40, 60, 80, 100, 150, 200]
+
+
+def params_path(run, corner):
+    path = Path(run) / "spec" / "model" / corner / "model.params"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing: the run holds no model bench at {corner}")
+    return path
+
+
+def transistor_rows(run):
+    """Rows of the run's values.csv as {(row, corner): value}."""
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = {}
+    with open(path) as handle:
+        for line in csv.DictReader(handle):
+            try:
+                rows[(line["row"], line["where"])] = float(line["value"])
+            except (KeyError, ValueError):
+                raise MeasureError(f"{path}: unreadable line {line}") from None
+    return rows
+
+
+def logged(path, name):
+    if not Path(path).is_file():
+        raise MeasureError(f"{path} is missing")
+    return echoed(Path(path).read_text(errors="replace"), name, str(path))
+
+
+def transistor_iip3_dbm(im3_per_emf3, gain_db):
+    """Input intercept from the product per EMF cubed, referred through the wanted gain."""
+    if not im3_per_emf3 > 0:
+        raise MeasureError(f"third-order product {im3_per_emf3} is not positive")
+    # the product's EMF at the input is 2 |V_IM3| / 10^(G/20) = e^3 / e_ip3^2
+    e_ip3 = math.sqrt(10 ** (gain_db / 20) / (2 * im3_per_emf3))
+    return 10 * math.log10(e_ip3**2 / (8 * 50) / 1e-3)
+
+
+def sweep(folder, corner, params):
+    blocker = [(10e6, p, f * 1e6, 1) for p in BLOCKER_DBM for f in BLOCKER_MHZ]
+    offset = [(f * 1e6, -300.0, 80e6, 1) for f in OFFSET_MHZ]
+    rows = model_bench.run_model(folder, params, blocker + offset, name=f"records_{corner}")
+    return rows[:len(blocker)], rows[len(blocker):]
+
+
+def write_csv(path, header, rows, note):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {note}\n")
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dabris.records")
+    parser.add_argument("--run", required=True, help="signoff output folder with the model bench at every corner")
+    parser.add_argument("--iip3", required=True, help="signoff output folder of records/iip3.toml at tt")
+    parser.add_argument("--name", required=True, help="the run's name for the documents")
+    parser.add_argument("--work", default="build/records")
+    args = parser.parse_args(argv)
+
+    try:
+        work = Path(args.work)
+        work.mkdir(parents=True, exist_ok=True)
+        transistors = transistor_rows(args.run)
+        blocker_rows, offset_rows, compression, intercept = [], [], [], []
+        for corner in CORNERS:
+            params = params_path(args.run, corner)
+            blocked, offsets = sweep(work, corner, params)
+            blocker_rows += [[corner, r["blocker_dbm"], r["blocker_offset_hz"] / 1e6, f"{r['comp_db']:.4f}"]
+                             for r in blocked]
+            offset_rows += [[corner, r["offset_hz"] / 1e6, f"{r['gain_db']:.4f}", f"{r['s11_db']:.4f}"]
+                            for r in offsets]
+            at_80 = next(r for r in blocked if r["blocker_dbm"] == -8.0 and r["blocker_offset_hz"] == 80e6)
+            measured = transistors.get(("compression", corner))
+            if measured is None:
+                raise MeasureError(f"{args.run}: no compression at {corner}")
+            compression.append([corner, f"{at_80['comp_db']:.2f}", f"{measured:.2f}",
+                                f"{at_80['comp_db'] - measured:+.2f}"])
+            intercept.append([corner, f"{blocked[0]['iip3_dbm']:.1f}"])
+
+        gain_tt = transistors.get(("gain", "tt"))
+        if gain_tt is None:
+            raise MeasureError(f"{args.run}: no gain at tt")
+        product = logged(Path(args.iip3) / "spec" / "rx_iip3" / "tt" / "run.log", "im3_per_emf3")
+        measured_iip3 = transistor_iip3_dbm(product, gain_tt)
+        intercept[0] += [f"{measured_iip3:.1f}", f"{float(intercept[0][1]) - measured_iip3:+.1f}"]
+        for row in intercept[1:]:
+            row += ["", ""]
+    except (MeasureError, ValueError, OSError) as error:
+        print(f"error: records: {error}", file=sys.stderr)
+        return 1
+
+    note = f"generated by make records (dabris/records.py) from the model parameters of {args.name}"
+    write_csv("records/model_blocker.csv", ["corner", "blocker_dbm", "blocker_offset_mhz", "comp_db"],
+              blocker_rows, note)
+    write_csv("records/model_offset.csv", ["corner", "offset_mhz", "gain_db", "s11_db"], offset_rows, note)
+
+    sweep_table = []
+    for corner in CORNERS:
+        for power in BLOCKER_DBM:
+            cells = {float(r[2]): r[3] for r in blocker_rows if r[0] == corner and r[1] == power}
+            sweep_table.append([corner, f"{power:g}"] + [f"{float(cells[float(f)]):.2f}" for f in TABLE_MHZ])
+
+    text = f"""Model records
+=============
+
+These tables are generated by ``make records`` (``dabris/records.py``) from the behavioural model with
+the block parameters that the model bench measured at each corner in {args.name}. The transistor
+figures beside them come from the same run, and the transistor intercept at tt from ``rx_iip3``
+(``records/iip3.toml``) run on the same commit. The full sweeps are in ``records/model_blocker.csv``
+and ``records/model_offset.csv``.
+
+Compression at every corner
+---------------------------
+
+The wanted tone at LO+10 MHz with a -8 dBm blocker at LO+80 MHz.
+
+{table(["Corner", "Model (dB)", "Transistors, rx_blocker (dB)", "Model less transistors (dB)"], compression)}
+Blocker sweep
+-------------
+
+Compression of the wanted tone at LO+10 MHz in dB, from the model, against the blocker's offset in MHz.
+
+{table(["Corner", "Blocker (dBm)"] + [str(f) for f in TABLE_MHZ], sweep_table)}
+Out-of-band intercept
+---------------------
+
+Input third-order intercept with two equal tones at LO+80 and LO+150 MHz, whose product falls at
+LO+10 MHz. The model's only third-order term is the TIA output's limit. The transistor figure comes
+from one run at -15 dBm per tone, referred through the gain at tt of the named run.
+
+{table(["Corner", "Model (dBm)", "Transistors (dBm)", "Model less transistors (dB)"], intercept)}"""
+    Path("doc/records.rst").write_text(text)
+    for row in compression:
+        print(f"compression {row[0]}: model {row[1]} dB, transistors {row[2]} dB, difference {row[3]} dB")
+    print(f"iip3 tt: model {intercept[0][1]} dBm, transistors {intercept[0][2]} dBm, difference {intercept[0][3]} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

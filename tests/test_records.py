@@ -1,0 +1,43 @@
+import math
+
+import numpy as np
+import pytest
+
+from dabris import post, records
+from dabris.measure import MeasureError, source_emf_peak
+
+
+def test_transistor_intercept_by_hand():
+    # gain 20 dB and 5 V of product per V^3: e_ip3^2 = 10 / (2 * 5) = 1 V^2, 2.5 mW into 50 ohm
+    assert records.transistor_iip3_dbm(5.0, 20.0) == pytest.approx(10 * math.log10(2.5), abs=1e-9)
+    # a product four times larger lowers the intercept by 6 dB
+    assert records.transistor_iip3_dbm(20.0, 20.0) == pytest.approx(10 * math.log10(2.5) - 10 * math.log10(4), abs=1e-9)
+    with pytest.raises(MeasureError):
+        records.transistor_iip3_dbm(0.0, 20.0)
+
+
+def test_product_from_the_outputs(tmp_path):
+    step = 10e-12
+    t = np.arange(0, 200e-9 + step / 2, step)
+    product = 2e-3
+    wave = product / 2 * np.cos(2 * np.pi * 10e6 * t) + 0.1 * np.cos(2 * np.pi * 80e6 * t)
+    rows = np.column_stack([t, 0.6 + wave, 0.6 - wave])
+    np.savetxt(tmp_path / "iip3.txt", rows, header="time v(out_ip) v(out_in)", comments="", fmt="%.12e")
+    figures = post.iip3(tmp_path, 1.2)
+    assert figures["im3_out_v"] == pytest.approx(product, rel=1e-4)
+    assert figures["im3_per_emf3"] == pytest.approx(product / source_emf_peak(-15) ** 3, rel=1e-4)
+    (tmp_path / "iip3.txt").unlink()
+    with pytest.raises(ValueError):
+        post.iip3(tmp_path, 1.2)
+
+
+def test_values_table(tmp_path):
+    (tmp_path / "spec").mkdir()
+    table = tmp_path / "spec" / "values.csv"
+    table.write_text("row,where,value,unit,netlist\ngain,tt,29.85,dB,extracted\ngain,ss_cold,27.32,dB,extracted\n")
+    assert records.transistor_rows(tmp_path) == {("gain", "tt"): 29.85, ("gain", "ss_cold"): 27.32}
+    table.write_text("row,where,value,unit,netlist\ngain,tt,high,dB,extracted\n")
+    with pytest.raises(MeasureError):
+        records.transistor_rows(tmp_path)
+    with pytest.raises(MeasureError):
+        records.transistor_rows(tmp_path / "none")

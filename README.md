@@ -105,10 +105,16 @@ The project needs the `signoff` command, which judges every row of the specifica
     make schematic-figures  # outside CI: gain and compression at every corner with the preselect's schematic
     make blocker-table  # outside CI: the blocker path stage by stage at tt and ss_cold, into doc/blocker_table.rst
     make crossed        # outside CI: each block bench at the crossed corners, into doc/crossed_corners.rst
+    make model          # the behavioural model under Verilator, build/model/model_main
+    make -f ctrl.mk ctrl-bench  # the controller's testbench in Icarus
+    make area           # the drawn core's area and an estimate for the rest
+    make records RECORD_RUN=DIR RECORD_NAME=NAME  # outside CI: the model's sweeps from a finished run, into records/ and doc/records.rst
+    make plots RECORD_RUN=DIR RECORD_NAME=NAME    # the datasheet's plots from those records and that run
+    make model-params RECORD_RUN=DIR RECORD_NAME=NAME  # the tt parameters that the controller's testbench reads, into model/tt.params
 
 `make typical` is a first look, not a sign-off. It prints what it runs and about how long it takes, runs `rx_twotone` at tt through `signoff sim`, and ends with exit 0 once every row of that bench has a figure, naming the rows that the design misses at tt. It exits 1 when the build, the simulation or a figure fails. `make check` is the sign-off over every corner and mismatch sample.
 
-`make setup` makes a virtual environment in `build/venv` with numpy, scipy, scikit-rf and pytest from PyPI. One bench at one corner runs with `signoff sim signoff/dabris.toml BENCH --corner tt --samples 0`.
+`make setup` makes a virtual environment in `build/venv` with numpy, scipy, scikit-rf, pytest and matplotlib from PyPI. The model needs Verilator, the controller's testbench Icarus Verilog, and the flow OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD. One bench at one corner runs with `signoff sim signoff/dabris.toml BENCH --corner tt --samples 0`.
 
 ## Benches
 
@@ -126,7 +132,11 @@ The project needs the `signoff` command, which judges every row of the specifica
 | lnta_ac | LNTA gm into an AC short and its input capacitance | gm_ms, c_in_pf |
 | lo_check | divider and drivers loaded by the mixer and the notch paths | gap_ps, duty_pct, order_ok, stop_mv, toggle_ok |
 | atest_check | test-mode routing through `atest_mux` | route_err_mv, open_err_mv |
+| model | command bench (`dabris/model_bench.py`): the block benches of `benches/model` at the corner, the model under Verilator, and the `rx_twotone` deck on the same cells | gain_err_db, model_gain_db, rx_gain_db, the block parameters |
+| ctrl_bench | command bench: the controller's self-checking testbench in Icarus (`tb/ctrl_bench.sv`) around the model | errors, unknown_outputs |
+| ctrl_flow | command bench (`dabris/ctrl_flow.py`): the controller through the stock OpenROAD flow for ihp-sg13g2, then timed one corner at a time | route_violations, setup_slack_ns, hold_slack_ns |
 | blocker_nodes | outside CI: `rx_blocker` with the blocker path's inner nodes saved | the stage table |
+| rx_iip3 | outside CI (`records/iip3.toml`): whole receiver, two -15 dBm tones at LO+80 and LO+150 MHz, 200 ns | im3_per_emf3 |
 
 Conversion gain is the differential output amplitude at the baseband tone over half the source EMF, computed in `dabris/post.py` from the saved nodes. S11 comes from the voltage at `rfin` and the current into it at each tone. Settling is read from a second 100 ns window 20 ns before the measured one, rather than from an extra window after it.
 
@@ -146,6 +156,22 @@ Each ngspice run is single-threaded and `make check` runs eight at once on the e
 | tia_loop, tia_start, bias_start, lnta_ac, atest_check | 28 | .ac, .op and supply ramps | 9 s or less | 1.5 min |
 
 `.ci/run` on a clean clone of commit 5acf98d with an empty HOME (package installs, unit tests, the core's signoff run with its DRC, LVS and planted fault, the receiver's signoff run and its two planted faults) took 37.1 min of wall time and 235 CPU-minutes (14,024 s user, 88 s system) on 8 cores, against the plan's 240 CPU-minutes. The clean-clone run of 0c80d82, with the same decks but without the four `pre_test` runs of `test_short_path1`, read 192 CPU-minutes in 31.0 min, and the same receiver decks on the schematic core read 184 to 253 CPU-minutes in earlier runs, so the spread from run to run is about a quarter of the budget. The clean-clone run of 556f880, with the same decks and figures, read 266 CPU-minutes (15,876 s user, 99 s system, 41.5 min of wall time), 11% over the budget with every bench about 13% slower, so the budget stands in `signoff/pending` again. `doc/failures/cpu_budget.rst` keeps the measurements.
+
+## Model
+
+`model/dabris_model.sv` is a real-number SystemVerilog model of the receiver, run under Verilator by `make model` (and under Icarus in the controller's testbench). It takes its parameters from a file of `name value` lines and computes, for a wanted tone at an offset from the LO, the conversion gain, S11, the compression by a blocker and the out-of-band third-order intercept. The chain is written as its equations: the rfin voltage from the 50 ohm source into the LNTA's input admittance beside the preselect's, the preselect's input (Z_N + r_o,P) / (1 + G_M,P r_o,P) with Z_N the translated R_N || C_N behind its switch and a shunt for the harmonics, the LNTA as a pi network (gm, R_FB, r_o, C_in) loaded by the mixer's translated input, the mixer factor into the two TIA sides against C_BB, and each TIA as R_F || C_F around an OTA of one pole. The blocker desensitises the mixer switches, whose channel saturates at v_ov / (2 r_on), and the TIA outputs, each a tanh of the OTA's output limit.
+
+The `model` bench measures the parameters at its own corner and on the same cells as every receiver bench, the extracted core included, in three short decks: small-signal block benches with the LO stopped (`benches/model/blocks.sp`, the LNTA as a two-port, G_M,P and r_o,P from the preselect's normal and test modes, the mixer switch at two gate levels, C_BB, the TIA's network and input, and a DC sweep of the TIA for its output limit), path 0's R_N and C_N as drawn (`notch.sp`), and a 140 ns transient of the notch and the mixer with the LO running (`switching.sp`). The switching blocks do not follow the ideal 2/pi^2 translation, so each is fitted with three parameters to its admittance at LO+10 and LO+30 MHz (see "Model gain with the textbook four-path translation" in `doc/failures/`). The LNTA's third-order term comes from a 110 ns two-tone run of the LNTA alone (`lnta_im3.sp`). Then the bench runs the model and the `rx_twotone` deck on the same cells and prints the difference of the gains at LO+10 MHz.
+
+MODEL_RESULTS
+
+## Controller
+
+`rtl/dabris_ctrl.sv` is the mode register. Its testbench, `tb/ctrl_bench.sv`, drives the serial protocol from the tester's side and checks every output against a reference model of the register, and the receiver's gain through the model as the mode changes: exactly eight edges, 0 to 7 and 9, 12 and 16 edges, loads without edges, words back to back, the test override over every combination of the enables, every `atest_sel` value, the spare bits, and reset in the middle of a word. A reset test from time zero counts every output bit that is unknown. The bench found that a word was lost after a load without edges, which was fixed in the controller (see "Controller word lost after a load without edges" in `doc/failures/`).
+
+`dabris/ctrl_flow.py` takes the controller through the stock OpenROAD flow for ihp-sg13g2 with `flow/ctrl/config.mk`: slow and fast corners, a hold margin of 0.1 ns, clock tree leaves of 8, the tracks on the cells' grid, fill cells without decaps, a 100 um core, and a fixed seed. Both tester clocks are 8 ns. The crossings between `sclk` and `sload` are bounded to one period with no hold check, because the protocol keeps one clock quiet while the other rises. The routed result is then timed with one corner's Liberty at a time, the flow's extracted parasitics and a 5% derate, setup at the slow corner and hold at the fast one.
+
+CTRL_RESULTS
 
 ## Drawn core
 
@@ -179,4 +205,6 @@ In `signoff/dabris.toml` the preselect has its layout, `parasitics = "c"` and `e
 - `doc/blocker_path.rst`: the blocker budget and the measured blocker path, stage by stage, of the first cut and of the current design.
 - `doc/crossed_corners.rst`: the block benches at the crossed corners, generated by `make crossed`.
 - `doc/schematics.rst`: the subcells, and how the redrawn schematics were shown to match the first cut's netlists.
+- `doc/datasheet.rst`: the IP as a reference manual, with its pins, modes, register, results, plots and area.
+- `doc/records.rst`: the model's blocker sweep, intercept and compression at every corner, generated by `make records`, with the transistor points beside them.
 - `doc/failures/`: one note for each design failure met on the way, with its cause and fix, and the recorded attempts on the rows still open.

@@ -25,11 +25,12 @@ BLOCK_CAPACITOR = 100e-12
 TANH_AT_90 = math.sqrt(0.1)
 PARAMETERS = ["f_lo", "r_source", "c_block", "gm_lnta", "r_fb", "r_o_lnta", "c_in_lnta", "c_out_lnta",
               "a3_lnta", "gm_pre", "r_o_pre", "c_in_pre", "r_n", "c_n", "r_sw_notch", "gamma_notch", "r_sh_notch",
-              "c_couple", "c_switch_node", "r_sw_mixer", "gamma_mixer", "r_on_mixer", "v_ov_mixer", "kappa_mixer", "c_bb",
+              "c_couple", "c_switch_node", "r_sw_mixer", "gamma_mixer", "r_on_mixer", "v_ov_mixer", "kappa_mixer",
+              "f_kappa", "c_bb",
               "r_f", "c_f", "gbw_ota", "v_lim_ota"]
 # translation of a path impedance to the LO with four 25% phases, 4 |sin(pi/4) / pi|^2
 GAMMA = 2 / math.pi**2
-OFFSETS = (10e6, 30e6)
+OFFSETS = (10e6, 30e6, 80e6)
 SETTLE = 40e-9
 WINDOW = 100e-9
 
@@ -124,12 +125,12 @@ def tia_half(values, f):
 
 
 def fit(admittance, measured, start, scale):
-    """Three real parameters that give the measured admittances at both offsets, and the worst miss in %."""
+    """Real parameters that come closest to the measured values at every offset, and the worst miss in %."""
     def misses(x):
         out = []
         for offset, y in measured.items():
             miss = (admittance(x, offset) - y) / abs(y)
-            out += [miss.real, miss.imag]
+            out += [miss.real, miss.imag] if isinstance(miss, complex) else [miss]
         return out
 
     result = least_squares(misses, start, x_scale=scale)
@@ -140,7 +141,7 @@ def fit(admittance, measured, start, scale):
 
 
 def switching(folder, values):
-    """Notch and mixer as they run with the LO: each one's translation, fitted at both offsets."""
+    """Notch and mixer as they run with the LO: each one's translation and the mixer factor, fitted at every offset."""
     names = ["v(rfin_n)", "i(vprobe_n)", "v(rfx)", "i(vprobe_m)", "i(vbb_ip)", "i(vbb_in)"]
     waves = read_wrdata(folder / "switching.txt", names)
 
@@ -170,14 +171,18 @@ def switching(folder, values):
         lambda x, offset: 1 / (x[0] + x[1] * tia_half(values, offset)[1]) + 2j * math.pi * (F_LO + offset) * x[2],
         mixer, [10, GAMMA, 1e-12], [10, 0.1, 1e-12])
 
-    # mixer factor at LO+10 MHz: differential tia current over rf current, less the share of C_BB
-    tia_in, node = tia_half(values, OFFSETS[0])
-    tia_current = amplitude("i(vbb_ip)", OFFSETS[0]) - amplitude("i(vbb_in)", OFFSETS[0])
-    kappa_mixer = abs(tia_current) / abs(amplitude("i(vprobe_m)", F_RF)) / abs(node / tia_in)
+    # mixer factor: differential tia current over rf current, less the share of C_BB, as one pole
+    factor = {}
+    for offset in OFFSETS:
+        tia_in, node = tia_half(values, offset)
+        tia_current = amplitude("i(vbb_ip)", offset) - amplitude("i(vbb_in)", offset)
+        factor[offset] = abs(tia_current) / abs(amplitude("i(vprobe_m)", F_LO + offset)) / abs(node / tia_in)
+    (kappa_mixer, f_kappa), kappa_miss = fit(
+        lambda x, offset: x[0] / math.sqrt(1 + (offset / x[1]) ** 2), factor, [0.45, 100e6], [0.1, 10e6])
     return ({"r_sw_notch": r_sw_notch, "gamma_notch": gamma_notch, "r_sh_notch": 1 / g_sh,
              "r_sw_mixer": r_sw_mixer, "gamma_mixer": gamma_mixer, "c_switch_node": c_node,
-             "kappa_mixer": kappa_mixer},
-            {"notch_fit_pct": notch_miss, "mixer_fit_pct": mixer_miss})
+             "kappa_mixer": kappa_mixer, "f_kappa": f_kappa},
+            {"notch_fit_pct": notch_miss, "mixer_fit_pct": mixer_miss, "kappa_fit_pct": kappa_miss})
 
 
 LNTA_TONE_V = 30e-3
@@ -316,6 +321,8 @@ def main():
         "rx_gain_db": transistor["gain_db"],
         "model_flat_db": model_gain - rows[1]["gain_db"],
         "rx_flat_db": transistor["flat_db"],
+        "model_rfin_droop_db": rows[0]["rfin_db"] - rows[1]["rfin_db"],
+        "rx_rfin_droop_db": transistor["rfin_droop_db"],
         "model_s11_db": rows[0]["s11_db"],
         "model_comp_db": rows[2]["comp_db"],
     }

@@ -107,19 +107,93 @@ or after none, keeps the mode. ``sclk`` must be quiet while ``sload`` rises and 
 Results
 -------
 
-RESULTS_TABLE
+.. include:: datasheet_results.rst
+
+The model is held to the transistor gain at LO+10 MHz at every corner (``model_gain``). It takes
+its parameters from the block benches of each corner in the same run, with the notch and the mixer
+measured with the LO running. Its own gain at tt is the row ``model_gain_tt``. The model's
+blocker sweep, intercept and compression at every corner are in the model records, with the
+transistor points beside them.
+
+With the preselect drawn from its schematic instead of its extracted layout, the gain and the
+compression read SCHEMATIC_FIGURES.
 
 Plots
 -----
 
-PLOTS
+The lines are the model with the block parameters of each corner, and the points are the
+transistors, both from PLOT_RUN.
+
+.. figure:: plot_gain.png
+
+   Conversion gain against the wanted tone's offset from the LO. The points are the gains at
+   LO+10 and LO+30 MHz of ``rx_twotone``.
+
+.. figure:: plot_s11.png
+
+   S11 against the offset from the LO. The points are the six tones of ``rx_multitone``.
+
+.. figure:: plot_compression.png
+
+   Compression of the wanted tone at LO+10 MHz against the blocker's offset, at -8 and -5 dBm.
+   The points are ``rx_blocker`` at LO+80 MHz.
+
+.. figure:: preselect_layout.png
+
+   The drawn preselect core, 378.2 by 170.5 um, from ``build/gds/preselect.gds``.
 
 Area
 ----
 
-AREA
+The preselect core is drawn and measures 378.2 by 170.5 um (64,483 um2). The other cells are not
+drawn yet. Their area is estimated by ``make area`` (``dabris/area.py``) from each device's
+footprint with its spacing, summed from the cells' netlists and scaled by 2.42, the ratio of the
+drawn core's area to its own device sum. Each figure below is from that command on the circuits of
+this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+   * - preselect, drawn
+     - 64,483
+   * - mixer, with C_BB
+     - 152,281 (estimate)
+   * - lnta
+     - 28,487 (estimate)
+   * - tia_fb, both TIAs
+     - 26,676 (estimate)
+   * - ota, both TIAs
+     - 18,671 (estimate)
+   * - cmfb, both TIAs
+     - 8,734 (estimate)
+   * - bias
+     - 5,690 (estimate)
+   * - lo_drv, lo_div, TIA sinks, atest_mux, mode_buf
+     - 4,519 (estimate)
+   * - receiver
+     - 309,541 (estimate)
+
+The controller is not in these figures. Through the stock flow it occupies a core of 100.3 by
+102.1 um.
 
 Limitations
 -----------
 
-LIMITATIONS
+Three binding rows are not met. The flatness exceeds 3 dB at tt and at the slow corners, S11 is
+above -10 dB near +12.5 MHz at tt and at the slow corners, and the compression under the -8 dBm
+blocker exceeds 1 dB at ss_cold and ss_hot, where the mixer switches lose their overdrive. Their
+figures and the attempts so far are in ``signoff/pending`` and ``doc/failures/``. The stretch rows
+for NF and for compression at -5 dBm are not met either.
+
+The NF is an estimate from two ``.noise`` runs, with the switches as their on-resistance and the
+four-path folding factor applied, because ngspice has no periodic noise analysis.
+
+The model reproduces the gain at LO+10 MHz. It underestimates the droop to LO+30 MHz, the
+compression at the slow corners and the distortion of out-of-band tones, whose intercept it puts
+well above the transistors' (see the model records). Its figures away from LO+10 MHz are a guide,
+not a specification.
+
+The controller's timing assumes that the tester leaves one ``sclk`` period between the last
+``sclk`` edge and ``sload``, and between ``sload`` and the next word.

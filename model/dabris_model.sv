@@ -11,6 +11,7 @@ module dabris_model (
     output real  gain_db,
     output real  comp_db,
     output real  s11_db,
+    output real  rfin_db,
     output real  iip3_dbm
 );
 
@@ -21,7 +22,7 @@ module dabris_model (
     real f_lo, r_source, c_block;
     real gm_lnta, r_fb, r_o_lnta, c_in_lnta, c_out_lnta, a3_lnta;
     real gm_pre, r_o_pre, c_in_pre, r_n, c_n, r_sw_notch, gamma_notch, r_sh_notch;
-    real c_couple, c_switch_node, r_sw_mixer, gamma_mixer, r_on_mixer, v_ov_mixer, kappa_mixer, c_bb;
+    real c_couple, c_switch_node, r_sw_mixer, gamma_mixer, r_on_mixer, v_ov_mixer, kappa_mixer, f_kappa, c_bb;
     real r_f, c_f, gbw_ota, v_lim_ota;
 
     // complex helpers
@@ -81,6 +82,7 @@ module dabris_model (
             else if (name == "r_on_mixer") r_on_mixer = value;
             else if (name == "v_ov_mixer") v_ov_mixer = value;
             else if (name == "kappa_mixer") kappa_mixer = value;
+            else if (name == "f_kappa") f_kappa = value;
             else if (name == "c_bb") c_bb = value;
             else if (name == "r_f") r_f = value;
             else if (name == "c_f") c_f = value;
@@ -89,8 +91,8 @@ module dabris_model (
             else $fatal(1, "dabris_model: unknown parameter %s in %s", name, path);
         end
         $fclose(fd);
-        if (known != 29)
-            $fatal(1, "dabris_model: %s gives %0d of the 29 parameters", path, known);
+        if (known != 30)
+            $fatal(1, "dabris_model: %s gives %0d of the 30 parameters", path, known);
     endtask
 
     string params_path;
@@ -128,7 +130,7 @@ module dabris_model (
         real zin_r, zin_i, zt_r, zt_i, ytia_r, ytia_i, zh_r, zh_i;
         real zm_r, zm_i, ym_r, ym_i, t_r, t_i;
         real num_r, num_i, den_r, den_i, h_r, h_i, yl_r, yl_i;
-        real y_r, y_i, zs_r, zs_i, vr_r, vr_i, im_r, im_i, f_r, f_i, o_r, o_i;
+        real y_r, y_i, zs_r, zs_i, vr_r, vr_i, im_r, im_i, f_r, f_i, o_r, o_i, kappa;
         w = 2.0 * PI * (f_lo + df);
         wb = 2.0 * PI * (df < 0.0 ? -df : df);
 
@@ -189,7 +191,9 @@ module dabris_model (
         mix_per_emf = c_abs(im_r, im_i);
         c_div(zh_r, zh_i, zin_r, zin_i, f_r, f_i);
         c_mul(im_r, im_i, f_r, f_i, o_r, o_i);
-        out_per_emf = kappa_mixer * c_abs(o_r, o_i) * c_abs(zt_r, zt_i);
+        // the mixer factor falls with the offset as the switching transient shows it
+        kappa = kappa_mixer / $sqrt(1.0 + (df / f_kappa) * (df / f_kappa));
+        out_per_emf = kappa * c_abs(o_r, o_i) * c_abs(zt_r, zt_i);
     endtask
 
     // gain kept by a tanh stage of limit v_lim under a sine of amplitude a, averaged over a cycle
@@ -222,12 +226,14 @@ module dabris_model (
             gain_db = NO_PATH_DB;
             comp_db = 0.0;
             s11_db = 0.0;
+            rfin_db = 0.0;
             iip3_dbm = 0.0;
         end else begin
             chain(offset_hz, pre_en, out, zr, zi, rfin, mix);
             c_div(zr - r_source, zi, zr + r_source, zi, g_s11_r, g_s11_i);
             mag = c_abs(g_s11_r, g_s11_i);
             s11_db = 20.0 * $log10(mag);
+            rfin_db = 20.0 * $log10(2.0 * rfin);
             if (!lnta_en || !lo_en || test) begin
                 gain_db = NO_PATH_DB;
                 comp_db = 0.0;

@@ -9,7 +9,7 @@ module model_main;
     real offset_hz = 10e6;
     real blocker_dbm = -300.0;
     real blocker_offset_hz = 80e6;
-    real gain_db, comp_db, s11_db, iip3_dbm;
+    real gain_db, comp_db, s11_db, rfin_db, iip3_dbm;
 
     dabris_model model (
         .lnta_en           (1'b1),
@@ -22,6 +22,7 @@ module model_main;
         .gain_db           (gain_db),
         .comp_db           (comp_db),
         .s11_db            (s11_db),
+        .rfin_db           (rfin_db),
         .iip3_dbm          (iip3_dbm)
     );
 
@@ -35,15 +36,15 @@ module model_main;
         if (fd == 0)
             $fatal(1, "model_main: cannot open %s", sweep_path);
         #1;
-        $display("offset_hz,blocker_dbm,blocker_offset_hz,pre_en,gain_db,comp_db,s11_db,iip3_dbm");
+        $display("offset_hz,blocker_dbm,blocker_offset_hz,pre_en,gain_db,comp_db,s11_db,rfin_db,iip3_dbm");
         points = 0;
         while (!$feof(fd)) begin
             count = $fscanf(fd, "%f %f %f %d\n", offset_hz, blocker_dbm, blocker_offset_hz, enable);
             if (count == 4) begin
                 pre_en = enable != 0;
                 #1;
-                $display("%.6e,%.3f,%.6e,%0d,%.6f,%.6f,%.6f,%.6f", offset_hz, blocker_dbm, blocker_offset_hz,
-                         enable, gain_db, comp_db, s11_db, iip3_dbm);
+                $display("%.6e,%.3f,%.6e,%0d,%.6f,%.6f,%.6f,%.6f,%.6f", offset_hz, blocker_dbm,
+                         blocker_offset_hz, enable, gain_db, comp_db, s11_db, rfin_db, iip3_dbm);
                 points = points + 1;
             end else if (count != -1) begin
                 $fatal(1, "model_main: unreadable line in %s", sweep_path);

@@ -16,7 +16,7 @@ HAND = {
     "c_in_lnta": 1e-24, "c_out_lnta": 1e-24, "a3_lnta": 1e-30, "gm_pre": 0.02, "r_o_pre": 50.0, "c_in_pre": 1e-24,
     "r_n": 450.0, "c_n": 1e-24, "r_sw_notch": 10.0, "gamma_notch": 0.2, "r_sh_notch": 1e15,
     "c_couple": 1.0, "c_switch_node": 1e-24, "r_sw_mixer": 5.0, "gamma_mixer": 0.2, "r_on_mixer": 5.0, "v_ov_mixer": 0.3,
-    "kappa_mixer": 0.45, "c_bb": 1e-24, "r_f": 1000.0, "c_f": 1 / (2 * math.pi * 30e6 * 1000.0),
+    "kappa_mixer": 0.45, "f_kappa": 1e15, "c_bb": 1e-24, "r_f": 1000.0, "c_f": 1 / (2 * math.pi * 30e6 * 1000.0),
     "gbw_ota": 1e18, "v_lim_ota": 1.0,
 }
 
@@ -56,6 +56,19 @@ def test_preselect_input_by_equation_3(tmp_path, binary):
     expected = 20 * math.log10(abs((z_in - 50) / (z_in + 50)))
     assert rows[0]["s11_db"] == pytest.approx(expected, abs=1e-3)
     assert rows[1]["s11_db"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_rfin_droop_by_hand(tmp_path, binary):
+    # rfin over half the EMF is 2 Z_IN,P / (Z_IN,P + 50), with R_N || C_N at its corner at 10 MHz
+    c_n = 1 / (2 * math.pi * 10e6 * 450.0)
+    values = dict(HAND, gm_lnta=1e-9, c_n=c_n)
+    rows = run(tmp_path, binary, values, [(10e6, -300, 80e6, 1), (30e6, -300, 80e6, 1)])
+    level = []
+    for ratio in (1, 3):
+        z_in = (10 + 0.2 * 450 / (1 + 1j * ratio) + 50) / (1 + 0.02 * 50)
+        level.append(20 * math.log10(abs(2 * z_in / (z_in + 50))))
+    assert rows[0]["rfin_db"] == pytest.approx(level[0], abs=1e-3)
+    assert rows[0]["rfin_db"] - rows[1]["rfin_db"] == pytest.approx(level[0] - level[1], abs=1e-3)
 
 
 def test_mode_without_a_path(tmp_path, binary):

@@ -1,4 +1,4 @@
-model_switching: notch and mixer with the LO running, tones at LO+10 and LO+30 MHz, each block driven as in the receiver
+model_switching: notch and mixer with the LO running, tones at LO+10, LO+30 and LO+80 MHz, each block driven as in the receiver
 .include ../../spice/tia.spice
 .param f_lo=1e9
 .param t_edge=30p
@@ -23,7 +23,8 @@ rn_tia_q n_tia_q 0 12k
 cn_vcm n_vcm 0 1p
 cn_vcmbb n_vcmbb 0 1p
 vsrc_n src1_n 0 dc 0 sin(0 {emf} {f_lo+10e6})
-vsrc2_n src_n src1_n dc 0 sin(0 {emf} {f_lo+30e6})
+vsrc2_n src2_n src1_n dc 0 sin(0 {emf} {f_lo+30e6})
+vsrc3_n src_n src2_n dc 0 sin(0 {emf} {f_lo+80e6})
 rsrc_n src_n blk_n 50
 cblk_n blk_n rfin_n 100p
 clnta_n rfin_n 0 0.45p
@@ -36,7 +37,8 @@ cm_pre m_pre 0 1p
 cm_vzg m_vzg 0 1p
 cm_vcmbb m_vcmbb 0 1p
 vsrc_m src1_m 0 dc 0 sin(0 {emf / 2} {f_lo+10e6})
-vsrc2_m src_m src1_m dc 0 sin(0 {emf / 2} {f_lo+30e6})
+vsrc2_m src2_m src1_m dc 0 sin(0 {emf / 2} {f_lo+30e6})
+vsrc3_m src_m src2_m dc 0 sin(0 {emf / 2} {f_lo+80e6})
 cblk_m src_m rfin_m 100p
 rbias_m rfin_m rfin_dc 100k
 vrfin_dc rfin_dc 0 dc 0.66

@@ -23,11 +23,11 @@ SOURCE_OHM = 50.0
 BLOCK_CAPACITOR = 100e-12
 # the tanh stage keeps 90% of its slope where its output is tanh(u) = sqrt(0.1) of its limit
 TANH_AT_90 = math.sqrt(0.1)
-PARAMETERS = ["f_lo", "r_source", "c_block", "gm_lnta", "r_fb", "r_o_lnta", "c_in_lnta", "c_out_lnta",
-              "a3_lnta", "gm_pre", "r_o_pre", "c_in_pre", "r_n", "c_n", "r_sw_notch", "gamma_notch", "r_sh_notch",
+PARAMETERS = ["f_lo", "r_source", "c_block",
+              "gm_lnta", "r_fb", "r_o_lnta", "c_in_lnta", "c_out_lnta", "a3_lnta",
+              "gm_pre", "r_o_pre", "c_in_pre", "r_n", "c_n", "r_sw_notch", "gamma_notch", "r_sh_notch",
               "c_couple", "c_switch_node", "r_sw_mixer", "gamma_mixer", "r_on_mixer", "v_ov_mixer", "kappa_mixer",
-              "f_kappa", "c_bb",
-              "r_f", "c_f", "gbw_ota", "v_lim_ota"]
+              "f_kappa", "c_bb", "r_f", "c_f", "gbw_ota", "v_lim_ota"]
 # translation of a path impedance to the LO with four 25% phases, 4 |sin(pi/4) / pi|^2
 GAMMA = 2 / math.pi**2
 OFFSETS = (10e6, 30e6, 80e6)

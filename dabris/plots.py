@@ -28,15 +28,15 @@ def read_record(path):
 
 
 def figure_of(run, bench, corner, name):
-    path = Path(run) / "spec" / bench / corner / "run.log"
+    path = Path(run) / "spec" / bench / corner / "post.log"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     return echoed(path.read_text(errors="replace"), name, str(path))
 
 
-def finish(figure, axes, path, note):
+def finish(figure, axes, path, note, **legend):
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(**{"fontsize": 7, **legend})
     figure.text(0.01, 0.01, note, fontsize=6, color="dimgray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=110)
@@ -86,13 +86,13 @@ def compression_plot(run, blocker, path, note):
                       style, color=COLOURS[corner], label=f"{corner} model, {power:g} dBm")
         axes.plot([80], [table[("compression", corner)]], "o", color=COLOURS[corner],
                   label=f"{corner} transistors, -8 dBm")
-    axes.plot([80], [table[("compression_stretch", "tt")]], "s", color=COLOURS["tt"], fillstyle="none",
+    axes.plot([80], [table[("compression_stretch", "tt pblk_dbm=-5")]], "s", color=COLOURS["tt"], fillstyle="none",
               label="tt transistors, -5 dBm")
     axes.axhline(1, color="gray", linestyle=":", linewidth=1)
     axes.set_xlabel("blocker offset from the LO (MHz)")
     axes.set_ylabel("compression of LO+10 MHz (dB)")
     axes.set_yscale("log")
-    finish(figure, axes, path, note)
+    finish(figure, axes, path, note, fontsize=6, ncol=2, loc="lower left")
 
 
 def main(argv=None):

@@ -103,12 +103,12 @@ def main(argv=None):
                 raise MeasureError(f"{args.run}: no compression at {corner}")
             compression.append([corner, f"{at_80['comp_db']:.2f}", f"{measured:.2f}",
                                 f"{at_80['comp_db'] - measured:+.2f}"])
-            intercept.append([corner, f"{blocked[0]['iip3_dbm']:.1f}"])
+            intercept.append([corner, f"{at_80['iip3_dbm']:.1f}"])
 
         gain_tt = transistors.get(("gain", "tt"))
         if gain_tt is None:
             raise MeasureError(f"{args.run}: no gain at tt")
-        product = logged(Path(args.iip3) / "spec" / "rx_iip3" / "tt" / "run.log", "im3_per_emf3")
+        product = logged(Path(args.iip3) / "spec" / "rx_iip3" / "tt" / "post.log", "im3_per_emf3")
         measured_iip3 = transistor_iip3_dbm(product, gain_tt)
         intercept[0] += [f"{measured_iip3:.1f}", f"{float(intercept[0][1]) - measured_iip3:+.1f}"]
         for row in intercept[1:]:

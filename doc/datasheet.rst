@@ -115,14 +115,16 @@ measured with the LO running. Its own gain at tt is the row ``model_gain_tt``. T
 blocker sweep, intercept and compression at every corner are in the model records, with the
 transistor points beside them.
 
-With the preselect drawn from its schematic instead of its extracted layout, the gain and the
-compression read SCHEMATIC_FIGURES.
+With the preselect simulated from its schematic instead of its extracted layout, the gain reads
+30.04 dB at tt and 27.51 dB at ss_cold, and the compression 0.815 and 5.34 dB, against 29.85,
+27.32, 0.798 and 5.41 dB with the extracted core. The schematic figures come from
+``make schematic-figures`` run on commit 0c80d82, whose circuits and layout are those of 483585f.
 
 Plots
 -----
 
 The lines are the model with the block parameters of each corner, and the points are the
-transistors, both from PLOT_RUN.
+transistors, both from the clean-clone run of 483585f (``make records`` and ``make plots``).
 
 .. figure:: plot_gain.png
 
@@ -149,7 +151,7 @@ The preselect core is drawn and measures 378.2 by 170.5 um (64,483 um2). The oth
 drawn yet. Their area is estimated by ``make area`` (``dabris/area.py``) from each device's
 footprint with its spacing, summed from the cells' netlists and scaled by 2.42, the ratio of the
 drawn core's area to its own device sum. Each figure below is from that command on the circuits of
-this release.
+commit 483585f.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +193,8 @@ The NF is an estimate from two ``.noise`` runs, with the switches as their on-re
 four-path folding factor applied, because ngspice has no periodic noise analysis.
 
 The model reproduces the gain at LO+10 MHz. It underestimates the droop to LO+30 MHz, the
-compression at the slow corners and the distortion of out-of-band tones, whose intercept it puts
-well above the transistors' (see the model records). Its figures away from LO+10 MHz are a guide,
+reflection above the LO, the compression at the slow corners and the distortion of out-of-band
+tones, whose intercept it puts 12 dB above the transistors' at tt (see the model records). Its figures away from LO+10 MHz are a guide,
 not a specification.
 
 The controller's timing assumes that the tester leaves one ``sclk`` period between the last

@@ -47,17 +47,29 @@ def test_datasheet_rows_from_a_run(tmp_path, monkeypatch):
     from dabris import datasheet
 
     monkeypatch.setattr(datasheet, "rows_in_order", lambda: [
-        ("gain", "26 min", "dB", "Conversion gain"), ("testmode_mismatch", "15 max", "%", "Test mode over samples")])
+        ("gain", "26 dB min", "Conversion gain", 26, None),
+        ("testmode_mismatch", "15 % max", "Test mode over samples", None, 15)])
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\ngain,tt,29.85,dB,x\ngain,ss_cold,27.32,dB,x\ngain,ff_cold,29.15,dB,x\n"
-        "testmode_mismatch,tt/1,6.75,%,x\ntestmode_mismatch,tt/2,0.95,%,x\n")
+        "testmode_mismatch,tt sample 1,6.75,%,x\ntestmode_mismatch,tt sample 2,0.95,%,x\n")
     (tmp_path / "spec" / "table.md").write_text(
         "| Row | Limit | Status |\n|---|---|---|\n| Conversion gain | at least 26 | met |\n"
-        "| Test mode over samples | at most 15 | met |\n")
+        "| Test mode over samples | at most 15 | met on the schematic |\n")
     rows = datasheet.results_table(tmp_path)
-    assert rows[0] == ["gain", "26 min dB", "29.85", "27.32 to 29.85", "", "met"]
+    assert rows[0] == ["gain", "26 dB min", "29.85", "27.32 (ss_cold)", "", "met"]
     assert rows[1][4] == "0.95 to 6.75 (2 samples)"
+    assert rows[1][5] == "met"
     (tmp_path / "spec" / "table.md").write_text("| Row | Limit | Status |\n|---|---|---|\n| Conversion gain | x | met |\n")
     with pytest.raises(MeasureError):
         datasheet.results_table(tmp_path)
+
+
+def test_worst_corner_in_both_orders():
+    from dabris import datasheet
+
+    for found in ([("a", 1.0), ("b", 3.0)], [("b", 3.0), ("a", 1.0)]):
+        assert datasheet.worst(found, 0.0, None) == ("a", 1.0)
+        assert datasheet.worst(found, None, 5.0) == ("b", 3.0)
+        # a two-sided window picks the value nearest either bound
+        assert datasheet.worst(found, 0.5, 3.2) == ("b", 3.0)

@@ -97,3 +97,11 @@ The clean-clone run of 556f880, whose decks and figures equal those of 5acf98d, 
 CPU-minutes (15,876 s user, 99 s system, 41.5 min of wall time), 11% over the budget, with every
 bench about 13% slower than in the run of 5acf98d. That is outside the 10% band, so the budget is
 back in `signoff/pending` until a run reads within it or simulated time that no row needs is found.
+
+The model bench adds five runs of about 7.5 CPU-minutes each (four corners and the planted fault
+`rf_half_model`), each a short set of block benches, a 140 ns transient of the notch and the
+mixer with the LO running, and the 200 ns `rx_twotone` deck that the model is compared with. The
+controller's flow adds 1.5 CPU-minutes. The clean-clone run of 483585f with all of these read 247
+CPU-minutes (14,731 s user, 107 s system, 41.0 min of wall time), 3% over the budget and within
+the 10% band, so it is recorded as it is and the budget is out of `signoff/pending`. Every other
+bench ran as fast as in the run of 5acf98d or faster (`rx_blocker` 63.8 against 76 min).

@@ -177,8 +177,7 @@ commit 483585f.
    * - receiver
      - 309,541 (estimate)
 
-The controller is not in these figures. Through the stock flow it occupies a core of 100.3 by
-102.1 um.
+The controller is not in these figures. The stock flow places it in a core of 100.3 by 102.1 um.
 
 Limitations
 -----------
@@ -194,8 +193,8 @@ four-path folding factor applied, because ngspice has no periodic noise analysis
 
 The model reproduces the gain at LO+10 MHz. It underestimates the droop to LO+30 MHz, the
 reflection above the LO, the compression at the slow corners and the distortion of out-of-band
-tones, whose intercept it puts 12 dB above the transistors' at tt (see the model records). Its figures away from LO+10 MHz are a guide,
-not a specification.
+tones, whose intercept it puts 12 dB above the transistors' at tt (see the model records). Its
+figures away from LO+10 MHz are a guide, not a specification.
 
 The controller's timing assumes that the tester leaves one ``sclk`` period between the last
 ``sclk`` edge and ``sload``, and between ``sload`` and the next word.

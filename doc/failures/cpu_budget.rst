@@ -104,4 +104,6 @@ mixer with the LO running, and the 200 ns `rx_twotone` deck that the model is co
 controller's flow adds 1.5 CPU-minutes. The clean-clone run of 483585f with all of these read 247
 CPU-minutes (14,731 s user, 107 s system, 41.0 min of wall time), 3% over the budget and within
 the 10% band, so it is recorded as it is and the budget is out of `signoff/pending`. Every other
-bench ran as fast as in the run of 5acf98d or faster (`rx_blocker` 63.8 against 76 min).
+bench ran as fast as in the run of 5acf98d or faster (`rx_blocker` 63.8 against 76 min). The
+clean-clone run of 061ed5c, with the same decks, read 246 CPU-minutes (14,625 s user, 108 s system,
+40.7 min of wall time).

@@ -159,7 +159,7 @@ Each ngspice run is single-threaded and `make check` runs eight at once on the e
 | ctrl_flow | 1 | the stock flow on 2 threads | 89 s | 1.5 min |
 | tia_loop, tia_start, bias_start, lnta_ac, atest_check, ctrl_bench | 30 | .ac, .op, supply ramps and the controller's testbench | 9 s or less | 1.3 min |
 
-`.ci/run` on a clean clone of commit 483585f with an empty HOME (package installs, unit tests, the core's signoff run with its DRC, LVS and planted fault, the receiver's signoff run with the model, the controller's testbench and flow, and its four planted faults) took 41.0 min of wall time and 247 CPU-minutes (14,731 s user, 107 s system) on 8 cores, 3% over the plan's 240 CPU-minutes and within the 10% that the same decks move from run to run, so it is recorded as it is. Earlier clean-clone runs without the model and the flow read 235 (5acf98d) and 266 CPU-minutes (556f880) with equal decks and figures. `doc/failures/cpu_budget.rst` keeps the measurements.
+`.ci/run` on a clean clone of commit 483585f with an empty HOME (package installs, unit tests, the core's signoff run with its DRC, LVS and planted fault, the receiver's signoff run with the model, the controller's testbench and flow, and its four planted faults) took 41.0 min of wall time and 247 CPU-minutes (14,731 s user, 107 s system) on 8 cores, 3% over the plan's 240 CPU-minutes and within the 10% that the same decks move from run to run, so it is recorded as it is. The clean-clone run of 061ed5c, which adds the datasheet, the records and their tools, gave the same figures in 40.7 min and 246 CPU-minutes (14,625 s user, 108 s system), with 142 unit tests. Earlier clean-clone runs without the model and the flow read 235 (5acf98d) and 266 CPU-minutes (556f880) with equal decks and figures. `doc/failures/cpu_budget.rst` keeps the measurements.
 
 ## Model
 
@@ -167,7 +167,7 @@ Each ngspice run is single-threaded and `make check` runs eight at once on the e
 
 The `model` bench measures the parameters at its own corner and on the same cells as every receiver bench, the extracted core included, in three short decks: small-signal block benches with the LO stopped (`benches/model/blocks.sp`, the LNTA as a two-port, G_M,P and r_o,P from the preselect's normal and test modes, the mixer switch at two gate levels, C_BB, the TIA's network and input, and a DC sweep of the TIA for its output limit), path 0's R_N and C_N as drawn (`notch.sp`), and a 140 ns transient of the notch and the mixer with the LO running (`switching.sp`). The switching blocks do not follow the ideal 2/pi^2 translation, so each is fitted with three parameters to its admittance at LO+10 and LO+30 MHz (see "Model gain with the textbook four-path translation" in `doc/failures/`). The LNTA's third-order term comes from a 110 ns two-tone run of the LNTA alone (`lnta_im3.sp`). Then the bench runs the model and the `rx_twotone` deck on the same cells and prints the difference of the gains at LO+10 MHz.
 
-In the clean-clone run of 483585f the model read 29.88, 28.64, 27.19 and 29.50 dB at tt, ss_hot, ss_cold and ff_cold against 29.85, 28.80, 27.32 and 29.15 dB from the transistors, 0.03 to 0.35 dB apart (`model_gain`). The droop at `rfin` from LO+10 to LO+30 MHz is close (1.73 against 1.90 dB at tt), but the model's flatness is 0.5 to 1.8 dB below the transistors' (2.42 against 3.40 dB at tt), its compression is well below theirs at the slow corners, and its out-of-band intercept is above theirs, so it is held to the gain alone. `make records` sweeps it with the parameters of a finished run into `records/model_blocker.csv` and `records/model_offset.csv`, with the tables in `doc/records.rst`: the blocker from 20 to 200 MHz at -8 and -5 dBm, the compression at every corner beside `rx_blocker`'s, and the intercept of two tones at LO+80 and LO+150 MHz beside one transistor run at tt (`rx_iip3`, 200 ns, outside CI).
+In the clean-clone run of 483585f the model read 29.88, 28.64, 27.19 and 29.50 dB at tt, ss_hot, ss_cold and ff_cold against 29.85, 28.80, 27.32 and 29.15 dB from the transistors, 0.03 to 0.35 dB apart (`model_gain`). The droop at `rfin` from LO+10 to LO+30 MHz is close (1.73 against 1.90 dB at tt), but the model's flatness is 0.5 to 1.8 dB below the transistors' (2.42 against 3.40 dB at tt), its compression is well below theirs at the slow corners, and its out-of-band intercept is above theirs, so it is held to the gain alone. With R_F drawn at half its value (the planted fault `rf_half_model`) the model's own gain fell to 23.25 dB, 0.28 dB from the transistors', and `model_gain_tt` failed as it must. `make records` sweeps it with the parameters of a finished run into `records/model_blocker.csv` and `records/model_offset.csv`, with the tables in `doc/records.rst`: the blocker from 20 to 200 MHz at -8 and -5 dBm, the compression at every corner beside `rx_blocker`'s, and the intercept of two tones at LO+80 and LO+150 MHz beside one transistor run at tt (`rx_iip3`, 200 ns, outside CI).
 
 ## Controller
 

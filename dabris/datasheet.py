@@ -1,14 +1,13 @@
 """The datasheet's results tables, written from a finished signoff run of signoff/dabris.toml."""
 
 import argparse
-import csv
 import sys
 import tomllib
 from pathlib import Path
 
 from .measure import MeasureError
 from .post import echoed
-from .records import table as rst_table
+from .records import table as rst_table, transistor_rows
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 LIMIT_FILES = ["signoff/dabris.limits.toml", "signoff/dabris.toml"]
@@ -36,16 +35,10 @@ def rows_in_order():
 
 
 def run_values(run):
-    path = Path(run) / "spec" / "values.csv"
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
+    """Each row's figures as (where, value) pairs."""
     found = {}
-    with open(path) as handle:
-        for line in csv.DictReader(handle):
-            try:
-                found.setdefault(line["row"], []).append((line["where"], float(line["value"])))
-            except (KeyError, ValueError):
-                raise MeasureError(f"{path}: unreadable line {line}") from None
+    for (row, where), value in transistor_rows(run).items():
+        found.setdefault(row, []).append((where, value))
     return found
 
 

@@ -4,9 +4,9 @@ CROSSED_START := build/signoff/crossed.start
 
 .PHONY: crossed
 
-# outside CI: each block's shortest bench once at each crossing of $(CROSSED), four runs at a time,
+# outside CI: the block benches and the NF estimate at the crossings of $(CROSSED), four runs at a time,
 # each in a folder of its own; a run that fails is shown as such in doc/crossed_corners.rst
-crossed: setup netlists ctrl
+crossed: setup netlists ctrl layout extracted
 	@mkdir -p build/signoff
 	git rev-parse --short HEAD > $(CROSSED_START)
 	python3 -m dabris.crossed --config $(CROSSED) --jobs > $(CROSSED_JOBS)

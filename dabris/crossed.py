@@ -1,4 +1,4 @@
-"""Crossed corners: each block's shortest bench at the crossings of records/crossed.toml, outside CI.
+"""Crossed corners: each block's shortest bench and the NF estimate at the crossings of records/crossed.toml, outside CI.
 
 `python3 -m dabris.crossed --jobs` prints `BENCH CROSSING FOLDER` for each run that `make crossed` starts.
 `python3 -m dabris.crossed` reads what those runs left and writes doc/crossed_corners.rst.
@@ -19,7 +19,10 @@ from pathlib import Path
 CONFIG = "records/crossed.toml"
 RUNS = "build/signoff"
 PAGE = "doc/crossed_corners.rst"
-BENCHES = ("lnta_ac", "pre_test", "tia_loop", "tia_start", "bias_start", "lo_check", "atest_check")
+BENCHES = ("lnta_ac", "pre_test", "tia_loop", "tia_start", "bias_start", "lo_check", "atest_check", "rx_noise")
+# the block benches at the first four crossings, and the NF estimate, a receiver bench, at the 85 C ones
+BLOCK_CROSSINGS = ("x_ss_cold", "x_ff_hot_low", "x_ss_bcs", "x_ff_wcs")
+SCHEDULE = {bench: BLOCK_CROSSINGS for bench in BENCHES[:-1]} | {"rx_noise": ("x_ff_hot_low", "x_ff_hot", "x_tt_hot_low")}
 HEADER = ["row", "where", "value", "unit", "netlist"]
 PRINTED = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 MEASURE = re.compile(r"\s*(?:error: measure\s|\.?meas(?:ure)?\s.*failed!)", re.I)
@@ -84,6 +87,8 @@ class Cell:
         return self.state in ("met", "missed")
 
     def text(self):
+        if self.state == "not scheduled":
+            return "not scheduled"
         if self.judged:
             return f"{number(self.value)} {self.state}"
         if self.state == "not taken":
@@ -103,9 +108,9 @@ def read_toml(path):
 
 
 def load(path, root):
-    """The [[corner]] and [[spec]] entries of a configuration and its includes, each tagged with its file."""
+    """The [[corner]], [[spec]] and [[cell]] entries of a configuration and its includes, each tagged with its file."""
     data = read_toml(root / path)
-    found = {"corner": [], "spec": []}
+    found = {"corner": [], "spec": [], "cell": []}
     includes = data.get("include", [])
     for inner in [includes] if isinstance(includes, str) else includes:
         for key, entries in load(inner, root).items():
@@ -130,6 +135,16 @@ def rows(entries, benches=BENCHES):
         if row.bench in benches and (row.minimum, row.maximum) != (None, None):
             found.append(row)
     return sorted(found, key=lambda row: benches.index(row.bench))
+
+
+def scheduled(bench, names, schedule):
+    """The crossings, of those named, at which a bench runs; every one where the schedule is silent."""
+    if schedule is None or bench not in schedule:
+        return list(names)
+    unknown = [name for name in schedule[bench] if name not in names]
+    if unknown:
+        raise CrossedError(f"{bench} is scheduled at {', '.join(unknown)}, which the configuration does not have")
+    return [name for name in names if name in schedule[bench]]
 
 
 def folder(runs, stem, bench, crossing):
@@ -253,7 +268,7 @@ def listing(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def render(config, root, runs, benches, commit, date):
+def render(config, root, runs, benches, commit, date, schedule=None):
     """The page's text."""
     entries = load(config, root)
     names = crossings(config, root)
@@ -263,17 +278,26 @@ def render(config, root, runs, benches, commit, date):
     judged = rows(entries["spec"], benches)
     left = [row for row in judged if row.samples]
     judged = [row for row in judged if not row.samples]
-    folders = {(bench, name): folder(runs, stem, bench, name) for bench in benches for name in names}
+    plan = {bench: scheduled(bench, names, schedule) for bench in benches}
+    folders = {(bench, name): folder(runs, stem, bench, name) for bench in benches for name in plan[bench]}
     table = {(row.name, name): cell(row, name, folders[row.bench, name], f"{folders[row.bench, name]}.log")
-             for row in judged for name in names}
+             if name in plan[row.bench] else Cell("not scheduled") for row in judged for name in names}
     kinds = netlists(folders.values())
+    drawn = [entry["name"] for entry in entries["cell"] if "layout" in entry]
+    groups = {}
+    for bench in benches:
+        groups.setdefault(tuple(plan[bench]), []).append(f"`{bench}`")
 
     title = "Crossed corners"
     lines = [title, "=" * len(title), ""]
-    lines += [f"Each block's shortest bench ({listing(f'`{bench}`' for bench in benches)}) was run once at each of the "
-              f"crossings {listing(names)}, with `signoff sim {config} BENCH --corner CROSSING --samples 0 -j 1 "
-              f"--out {Path(runs) / f'{stem}.sim.BENCH.CROSSING'}`, on {date}, on commit {commit}."
-              + (f" Every value is from the {listing(sorted(kinds))} netlists." if kinds else ""),
+    runs_at = listing(f"{listing(which)} once at each of the crossings {listing(where)}" for where, which in groups.items())
+    if drawn:
+        source = (f" Every run simulates the drawn {listing(drawn)} from its extracted layout and the other cells from "
+                  f"their schematics (signoff's netlist column reads {listing(sorted(kinds))}).")
+    else:
+        source = f" Every value is from the {listing(sorted(kinds))} netlists." if kinds else ""
+    lines += [f"The benches ran {runs_at}, with `signoff sim {config} BENCH --corner CROSSING --samples 0 -j 1 "
+              f"--out {Path(runs) / f'{stem}.sim.BENCH.CROSSING'}`, on {date}, on commit {commit}." + source,
               "",
               f"This page is generated by `make crossed` from `dabris/crossed.py`. Nothing in it gates CI: "
               f"CI runs only the configurations in `signoff/`, and `{config}` is not among them.", ""]
@@ -296,7 +320,8 @@ def render(config, root, runs, benches, commit, date):
               "A value is the worst that signoff took from the bench at that crossing. "
               "*not run*: the bench left no run there. *run failed*: the simulation stopped with an error. "
               "*no value*: the run printed no number for the figure. "
-              "*not taken*: the bench printed a number that signoff did not accept.", "",
+              "*not taken*: the bench printed a number that signoff did not accept. "
+              "*not scheduled*: the bench is not run at that crossing.", "",
               ".. list-table::", "   :header-rows: 1", ""]
     head = ["Row", "Figure", "Limit", "Set in", *names]
     lines += [f"   {'*' if index == 0 else ' '} - {word}" for index, word in enumerate(head)]
@@ -319,7 +344,7 @@ def render(config, root, runs, benches, commit, date):
         for name in names:
             for row in judged:
                 found = table[row.name, name]
-                if row.bench == bench and not found.judged:
+                if row.bench == bench and not found.judged and found.state != "not scheduled":
                     empty.setdefault((bench, name, found.text(), found.reason), []).append(f"`{row.name}`")
     lines += [f"- `{bench}` at {name}: {text} ({', '.join(which)})" + (f"; signoff: {why[:300]}" if why else "")
               for (bench, name, text, why), which in empty.items()] or ["None: every row has a value at every crossing."]
@@ -358,10 +383,11 @@ def main(argv=None):
         if args.jobs:
             stem = Path(args.config).stem
             for bench in BENCHES:
-                for name in crossings(args.config, root):
+                for name in scheduled(bench, crossings(args.config, root), SCHEDULE):
                     print(bench, name, folder(args.runs, stem, bench, name))
             return 0
-        text = render(args.config, root, args.runs, BENCHES, commit(root, args.page, args.start), datetime.date.today().isoformat())
+        text = render(args.config, root, args.runs, BENCHES, commit(root, args.page, args.start),
+                      datetime.date.today().isoformat(), SCHEDULE)
     except CrossedError as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 1

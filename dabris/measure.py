@@ -7,6 +7,7 @@ import skrf
 
 Z0 = 50.0
 FOLDING = math.pi**2 / 8
+STANDARD_KELVIN = 290.0
 
 
 class MeasureError(ValueError):
@@ -153,19 +154,25 @@ def compression_db(gain_small_db, gain_blocked_db):
     return float(gain_small_db - gain_blocked_db)
 
 
-def noise_factor(total_output_noise_v2, source_output_noise_v2):
-    """Noise factor: total output noise power over the part due to the source.
+def noise_factor(total_noise_v2, source_noise_v2, kelvin):
+    """Noise factor with the source at the standard temperature of 290 K.
 
-    Both are powers (V^2, or V^2/Hz at one spot frequency) at the same
-    output node. A result below one means the arguments were swapped.
+    Both are powers (V^2, or V^2/Hz at one spot frequency) at one node, or referred to one input,
+    from a run at `kelvin`, so source_noise_v2 is the source's thermal noise at that temperature.
+    The excess over it is taken against the source's noise at 290 K:
+    F = 1 + (total - source) / (source * 290 / kelvin). An excess below zero means the arguments
+    were swapped.
     """
-    _finite("noise powers", [total_output_noise_v2, source_output_noise_v2])
-    if not source_output_noise_v2 > 0:
-        raise MeasureError(f"source noise must be positive, not {source_output_noise_v2}")
-    factor = total_output_noise_v2 / source_output_noise_v2
-    if factor < 1 - 1e-9:
-        raise MeasureError(f"noise factor {factor:.6g} is below one; total and source swapped?")
-    return float(factor)
+    _finite("noise powers", [total_noise_v2, source_noise_v2, kelvin])
+    if not source_noise_v2 > 0:
+        raise MeasureError(f"source noise must be positive, not {source_noise_v2}")
+    if not kelvin > 0:
+        raise MeasureError(f"temperature must be above 0 K, not {kelvin}")
+    excess = total_noise_v2 - source_noise_v2
+    if excess < -1e-9 * source_noise_v2:
+        raise MeasureError(f"total noise {total_noise_v2:.6g} is below the source's {source_noise_v2:.6g}; "
+                           "total and source swapped?")
+    return float(1 + max(excess, 0.0) / (source_noise_v2 * STANDARD_KELVIN / kelvin))
 
 
 def nf_combined_db(f_rf, f_bb):

@@ -169,14 +169,16 @@ STAND_IN_DB = 0.1
 
 
 def noise(folder, vdd, kelvin=None):
-    """NF estimate: F = (pi^2/8) F_RF + F_BB, F_BB referred to the source through the conversion gain.
+    """NF estimate with the source at 290 K: F = (pi^2/8) F_RF + F_BB, F_BB referred through the conversion gain.
 
-    The gain is 2 m i_rf |Z_T|, with the RF current i_rf into the mixer and the mixer factor m
-    from the deck's transient with the LO running, and Z_T the TIA's transimpedance from its
-    own input current.
+    The run's own source noise is at the corner's temperature, and only the excess over it counts
+    against the source at 290 K. The gain is 2 m i_rf |Z_T|, with the RF current i_rf into the
+    mixer and the mixer factor m from the deck's transient with the LO running, and Z_T the TIA's
+    transimpedance from its own input current.
     """
     kelvin = _kelvin() if kelvin is None else kelvin
     source = 4 * BOLTZMANN * kelvin * SOURCE_OHM
+    standard = 4 * BOLTZMANN * measure.STANDARD_KELVIN * SOURCE_OHM
     window_ns = logged(folder, "window_ns")
     if abs(window_ns - WINDOW / 1e-9) > 1e-3:
         raise MeasureError(f"the deck read its tones over {window_ns} ns, not {WINDOW / 1e-9:g} ns")
@@ -191,8 +193,8 @@ def noise(folder, vdd, kelvin=None):
     gain = factor * rf * logged(folder, "bb_zt_ohm")
     if not gain > 0:
         raise MeasureError(f"conversion gain {gain} is not positive")
-    f_rf = measure.noise_factor(logged(folder, "rf_inoise_v2"), source)
-    f_bb = logged(folder, "bb_onoise_v2") / (source * gain ** 2)
+    f_rf = measure.noise_factor(logged(folder, "rf_inoise_v2"), source, kelvin)
+    f_bb = logged(folder, "bb_onoise_v2") / (standard * gain ** 2)
     return {"nf_rf_db": 10 * np.log10(f_rf), "nf_db": measure.nf_combined_db(f_rf, f_bb),
             "gain_est_db": 20 * np.log10(2 * gain), "mixer_factor": factor}
 

@@ -67,3 +67,17 @@ def test_page():
 def test_garbled(rows):
     with pytest.raises(CrossedError, match="twelve"):
         crossed.cell(rows["gain_row"], "c_one", run("alpha", "c_one", "garbled"))
+
+
+def test_schedule():
+    text = crossed.render("crossed.toml", CASES, CASES / "sims", BENCHES, "abc1234", "2026-01-01", {"beta": ("c_two",)})
+    line = next(index for index, words in enumerate(text.splitlines()) if "`level_row`" in words)
+    cells = [words.strip() for words in text.splitlines()[line + 4:line + 6]]
+    assert cells == ["- not scheduled", "- no value"]
+    assert "`beta` at c_one" not in text
+    assert "`alpha` once at each of the crossings c_one and c_two and `beta` once at each of the crossings c_two" in text
+
+
+def test_schedule_names_a_crossing_that_is_missing():
+    with pytest.raises(CrossedError, match="c_three"):
+        crossed.render("crossed.toml", CASES, CASES / "sims", BENCHES, "abc1234", "2026-01-01", {"beta": ("c_three",)})

@@ -169,9 +169,9 @@ def test_settle_in_both_orders():
 
 # noise
 
-def resistor_case():
-    # 50 ohm source into a 50 ohm input resistor, noiseless gain of 10
-    temperature, source, load, gain = 290.0, 50.0, 50.0, 10.0
+def resistor_case(temperature=290.0):
+    # 50 ohm source into a 50 ohm input resistor, noiseless gain of 10, both at one temperature
+    source, load, gain = 50.0, 50.0, 10.0
     divider_source = load / (source + load)
     divider_load = source / (source + load)
     from_source = 4 * BOLTZMANN * temperature * source * divider_source**2 * gain**2
@@ -181,25 +181,49 @@ def resistor_case():
 
 def test_noise_factor_of_a_matched_resistor():
     total, source = resistor_case()
-    factor = measure.noise_factor(total, source)
+    factor = measure.noise_factor(total, source, 290.0)
     assert factor == pytest.approx(2.0, rel=1e-12)
     assert 10 * math.log10(factor) == pytest.approx(3.0103, abs=1e-4)
+
+
+@pytest.mark.parametrize("celsius, nf_db", [(85.0, 3.4928), (-20.0, 2.7252)])
+def test_noise_factor_takes_the_source_at_290_k(celsius, nf_db):
+    # the load is at the run's temperature and the source is taken at 290 K: F = 1 + T / 290
+    kelvin = celsius + 273.15
+    total, source = resistor_case(kelvin)
+    factor = measure.noise_factor(total, source, kelvin)
+    assert factor == pytest.approx(1 + kelvin / 290.0, rel=1e-12)
+    assert 10 * math.log10(factor) == pytest.approx(nf_db, abs=1e-4)
+
+
+def test_noise_factor_with_the_temperature_left_at_290_k_misses():
+    # the same run at 85 C read as if it were at 290 K gives the uncorrected 3.01 dB
+    total, source = resistor_case(358.15)
+    assert 10 * math.log10(measure.noise_factor(total, source, 290.0)) == pytest.approx(3.0103, abs=1e-4)
+    assert measure.noise_factor(total, source, 358.15) > measure.noise_factor(total, source, 290.0) + 0.2
 
 
 def test_noise_factor_with_swapped_arguments_fails():
     total, source = resistor_case()
     with pytest.raises(MeasureError, match="swapped"):
-        measure.noise_factor(source, total)
+        measure.noise_factor(source, total, 290.0)
 
 
 def test_noise_factor_rejects_zero_source_noise():
     with pytest.raises(MeasureError):
-        measure.noise_factor(1e-18, 0.0)
+        measure.noise_factor(1e-18, 0.0, 290.0)
+
+
+@pytest.mark.parametrize("kelvin", [0.0, -253.15, float("nan")])
+def test_noise_factor_rejects_a_temperature_at_or_below_zero(kelvin):
+    total, source = resistor_case()
+    with pytest.raises(MeasureError):
+        measure.noise_factor(total, source, kelvin)
 
 
 def test_combined_nf():
     total, source = resistor_case()
-    f_rf = measure.noise_factor(total, source)
+    f_rf = measure.noise_factor(total, source, 290.0)
     assert measure.nf_combined_db(f_rf, 0.0) == pytest.approx(10 * math.log10(math.pi**2 / 4), abs=1e-12)
     assert measure.nf_combined_db(1.0, 0.45) == pytest.approx(10 * math.log10(math.pi**2 / 8 + 0.45), abs=1e-12)
     assert measure.nf_combined_db(2.0, 0.0) == pytest.approx(3.9224, abs=1e-4)

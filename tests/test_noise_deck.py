@@ -17,15 +17,17 @@ def parallel(a, b):
     return a * b / (a + b)
 
 
-def expected():
-    # every resistor is at one temperature, so the noise at the input node is 4kT Re(Z) of the node
+def expected(kelvin=KELVIN):
+    # every resistor is at the run's temperature, so the noise at the input node is 4kT Re(Z) of
+    # the node; the factors then take the source at 290 K
     path = 100 + 1 / (2j * math.pi * 1.01e9 * 1e-12)
     load = parallel(100, parallel(1000, path) + 100)
     transfer = load / (50 + load)
-    f_rf = parallel(50, load).real / (50 * abs(transfer) ** 2)
+    uniform = parallel(50, load).real / (50 * abs(transfer) ** 2)
+    f_rf = 1 + (uniform - 1) * kelvin / 290
     rf = 0.01 * abs(transfer)
     bb = 20e-6 / EMF
-    f_bb = 1000 / (50 * (bb * 1000) ** 2)
+    f_bb = 1000 / (50 * (bb * 1000) ** 2) * kelvin / 290
     return {"nf_rf_db": 10 * math.log10(f_rf), "nf_db": 10 * math.log10(math.pi ** 2 / 8 * f_rf + f_bb),
             "gain_est_db": 20 * math.log10(2 * bb * 1000), "mixer_factor": bb / rf}
 
@@ -56,6 +58,16 @@ def test_known_nf(folder):
     figures = post.noise(folder, 1.2, kelvin=KELVIN)
     for name, value in expected().items():
         assert figures[name] == pytest.approx(value, abs=0.01 if name.endswith("_db") else 0.002), name
+
+
+def test_known_nf_at_85_c(tmp_path):
+    deck = CASE.read_text()
+    hot = simulated(tmp_path, deck.replace(".control", ".temp 85\n.control", 1))
+    figures = post.noise(hot, 1.2, kelvin=358.15)
+    for name, value in expected(358.15).items():
+        assert figures[name] == pytest.approx(value, abs=0.01 if name.endswith("_db") else 0.002), name
+    # the source taken at the run's own 85 C would read lower
+    assert figures["nf_db"] > expected(290.0)["nf_db"] + 0.2
 
 
 def test_window_follows_the_step(tmp_path):

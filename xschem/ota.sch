@@ -36,8 +36,8 @@ N 340 260 340 200 {lab=pb}
 N 340 200 1360 200 {lab=pb}
 C {lab_wire.sym} 500 200 0 0 {name=l3 sig_type=std_logic lab=pb}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 200 0 0 {name=MT l=0.5u w=10u ng=2 m=12 model=sg13_lv_pmos spiceprefix=X}
-T {tail 600 uA} 1510 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 200 0 0 {name=MT l=0.5u w=10u ng=2 m=36 model=sg13_lv_pmos spiceprefix=X}
+T {tail 1.8 mA, sized for the input noise at 85 C} 1510 180 0 0 0.2 0.2 {}
 N 1400 170 1400 0 {lab=vdd}
 N 1400 170 1400 200 {lab=vdd}
 N 1400 230 1400 270 {lab=tail}
@@ -47,12 +47,12 @@ N 1220 270 1220 310 {lab=tail}
 N 1580 270 1580 310 {lab=tail}
 C {lab_wire.sym} 1320 270 0 0 {name=l4 sig_type=std_logic lab=tail}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 640 0 1 {name=M3A l=0.3u w=5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
-T {load, same l as m5a for the 1:5 ratio} 1180 700 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 640 0 1 {name=M3A l=0.3u w=5u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
+T {load, same l as m5a for the 15:25 ratio} 1180 700 0 1 0.2 0.2 {}
 N 1220 640 1220 670 {lab=vss}
 N 1220 670 1220 780 {lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 340 0 0 {name=M1A l=0.3u w=10u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 340 0 0 {name=M1A l=0.3u w=10u ng=2 m=48 model=sg13_lv_pmos spiceprefix=X}
 T {wide for low vsg at 0.3 V inputs, gm/id 13} 1160 300 0 1 0.2 0.2 {}
 N 1220 340 1400 340 {lab=vdd}
 N 1400 340 1580 340 {lab=vdd}
@@ -64,7 +64,7 @@ N 1220 520 1220 570 {lab=x1}
 N 1220 570 1220 610 {lab=x1}
 C {lab_wire.sym} 1220 480 3 0 {name=l6 sig_type=std_logic lab=x1}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 340 0 1 {name=M1B l=0.3u w=10u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 340 0 1 {name=M1B l=0.3u w=10u ng=2 m=48 model=sg13_lv_pmos spiceprefix=X}
 T {pair} 1680 300 0 0 0.2 0.2 {}
 N 1620 340 1700 340 {lab=inn}
 C {lab_pin.sym} 1700 340 0 1 {name=l8 sig_type=std_logic lab=inn}
@@ -74,7 +74,7 @@ N 1580 520 1580 570 {lab=x2}
 N 1580 570 1580 610 {lab=x2}
 C {lab_wire.sym} 1580 480 3 0 {name=l9 sig_type=std_logic lab=x2}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 640 0 0 {name=M3B l=0.3u w=5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 640 0 0 {name=M3B l=0.3u w=5u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 T {load} 1640 700 0 0 0.2 0.2 {}
 N 1580 640 1580 670 {lab=vss}
 N 1580 670 1580 780 {lab=vss}
@@ -94,7 +94,7 @@ N 1580 570 1530 570 {lab=x2}
 N 1470 570 1400 570 {lab=xc}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 1 {name=M5A l=0.3u w=5u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
-T {1.6 mA, five times m3a} 660 560 0 1 0.2 0.2 {}
+T {1.6 mA, 25/15 of m3a} 660 560 0 1 0.2 0.2 {}
 N 1220 520 740 520 {lab=x1}
 N 700 520 700 550 {lab=vss}
 N 700 550 700 780 {lab=vss}
@@ -127,22 +127,22 @@ N 2100 280 2100 430 {lab=outn}
 N 2100 430 2100 490 {lab=outn}
 N 2100 280 2400 280 {lab=outn}
 
-C {sg13g2_pr/rppd.sym} 1100 430 1 0 {name=RZA w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {460 ohm, zero near 200 MHz trims the loop q} 972 392 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 430 1 0 {name=RZA w=3e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {153 ohm, zero near 200 MHz trims the loop q} 972 392 0 0 0.2 0.2 {}
 N 1220 430 1130 430 {lab=x1}
 N 1070 430 990 430 {lab=za}
 C {lab_wire.sym} 1030 430 0 0 {name=l13 sig_type=std_logic lab=za}
 
-C {sg13g2_pr/rppd.sym} 1700 430 3 1 {name=RZB w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 430 3 1 {name=RZB w=3e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {nulling resistor} 1660 380 0 0 0.2 0.2 {}
 N 1580 430 1670 430 {lab=x2}
 N 1730 430 1810 430 {lab=zb}
 C {lab_wire.sym} 1770 430 0 0 {name=l14 sig_type=std_logic lab=zb}
 
-C {sg13g2_pr/cap_cmim.sym} 960 430 1 0 {name=CCA model=cap_cmim w=33.5e-6 l=33.5e-6 m=1 spiceprefix=X}
-T {1.7 pF miller, ugf with m1 sets f0} 730 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 430 1 0 {name=CCA model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+T {5.0 pF miller, ugf with m1 sets f0} 730 455 0 0 0.2 0.2 {}
 N 930 430 700 430 {lab=outp}
 
-C {sg13g2_pr/cap_cmim.sym} 1840 430 3 1 {name=CCB model=cap_cmim w=33.5e-6 l=33.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1840 430 3 1 {name=CCB model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 T {miller} 1885 390 0 0 0.2 0.2 {}
 N 1870 430 2100 430 {lab=outn}

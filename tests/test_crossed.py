@@ -75,9 +75,15 @@ def test_schedule():
     cells = [words.strip() for words in text.splitlines()[line + 4:line + 6]]
     assert cells == ["- not scheduled", "- no value"]
     assert "`beta` at c_one" not in text
-    assert "`alpha` once at each of the crossings c_one and c_two and `beta` once at each of the crossings c_two" in text
+    assert "`alpha` at c_one and c_two and `beta` at c_two" in text
 
 
 def test_schedule_names_a_crossing_that_is_missing():
     with pytest.raises(CrossedError, match="c_three"):
         crossed.render("crossed.toml", CASES, CASES / "sims", BENCHES, "abc1234", "2026-01-01", {"beta": ("c_three",)})
+
+
+def test_stretch_rows_left_out():
+    text = page()
+    assert "`noise_stretch` is left out: it is a stretch row, which gates nothing." in text
+    assert "- `noise_stretch`" not in text and "`noise_stretch` 3.500" not in text

@@ -19,3 +19,11 @@ figure = "beta.level"
 max = 1
 samples = 4
 about = "Level of beta over samples"
+
+[[spec]]
+name = "noise_stretch"
+figure = "alpha.noise_mv"
+max = 4
+unit = "mV"
+stretch = true
+about = "Noise of alpha, stretch"

@@ -159,8 +159,8 @@ N 1680 620 1760 620 {lab=vgb}
 N 1760 620 1980 620 {lab=vgb}
 C {lab_wire.sym} 1900 620 0 0 {name=l18 sig_type=std_logic lab=vgb}
 
-C {sg13g2_pr/rppd.sym} 1760 560 0 0 {name=XRL w=2u l=0.825u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {r_0 143 ohm, 2 um wide against its mismatch;
+C {sg13g2_pr/rppd.sym} 1760 560 0 0 {name=XRL w=2u l=0.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {r_0 145 ohm, 2 um wide against its mismatch;
 gm tracks 1/r of rppd} 1850 525 0 0 0.2 0.2 {}
 N 1760 500 1760 530 {lab=ib_lnta}
 N 1760 590 1760 620 {lab=vgb}

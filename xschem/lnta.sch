@@ -46,8 +46,9 @@ N 480 -340 520 -340 {lab=vdd}
 N 520 -340 740 -340 {lab=vdd}
 N 740 -340 780 -340 {lab=vdd}
 C {lab_pin.sym} 480 -340 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 600 -100 2 0 {name=XRGP w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5 kohm, output dc at vdd less the pmos vsg, settles in 20 ns} 320 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -100 2 0 {name=XRGP w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kohm, output dc at vdd less the pmos vsg, settles in 40 ns;
+half the noise current of 5 kohm into the gate} 320 -20 0 0 0.2 0.2 {}
 N 600 -160 600 -130 {lab=gp}
 N 600 -70 600 -40 {lab=out}
 N 600 -40 740 -40 {lab=out}
@@ -73,8 +74,8 @@ T {about 50 mS at 6 mA, 40 uA/um keeps cgs near 0.2 pF} 820 150 0 0 0.2 0.2 {}
 N 740 190 740 640 {lab=vss}
 N 740 160 780 160 {lab=vss}
 N 780 160 780 640 {lab=vss}
-C {sg13g2_pr/rppd.sym} 480 220 2 0 {name=XRGN w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {5 kohm, settles in 10 ns against the 2 pF coupling} 300 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 220 2 0 {name=XRGN w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kohm, settles in 20 ns against the 2 pF coupling} 300 295 0 0 0.2 0.2 {}
 N 480 160 480 190 {lab=gn}
 N 480 250 480 280 {lab=gb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=XMGN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

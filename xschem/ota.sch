@@ -48,7 +48,7 @@ N 1580 270 1580 310 {lab=tail}
 C {lab_wire.sym} 1320 270 0 0 {name=l4 sig_type=std_logic lab=tail}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 640 0 1 {name=M3A l=0.3u w=5u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
-T {load, same l as m5a for the 15:25 ratio} 1180 700 0 1 0.2 0.2 {}
+T {load, same l as m5a for the 15:31 ratio} 1180 700 0 1 0.2 0.2 {}
 N 1220 640 1220 670 {lab=vss}
 N 1220 670 1220 780 {lab=vss}
 
@@ -93,20 +93,21 @@ T {41k} 1490 530 0 0 0.2 0.2 {}
 N 1580 570 1530 570 {lab=x2}
 N 1470 570 1400 570 {lab=xc}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 1 {name=M5A l=0.3u w=5u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
-T {1.6 mA, 25/15 of m3a} 660 560 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 1 {name=M5A l=0.3u w=5u ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
+T {1.9 mA, 31/15 of m3a} 660 560 0 1 0.2 0.2 {}
 N 1220 520 740 520 {lab=x1}
 N 700 520 700 550 {lab=vss}
 N 700 550 700 780 {lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 520 0 0 {name=M5B l=0.3u w=5u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 520 0 0 {name=M5B l=0.3u w=5u ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
 T {second stage} 2140 560 0 0 0.2 0.2 {}
 N 1580 520 2060 520 {lab=x2}
 N 2100 520 2100 550 {lab=vss}
 N 2100 550 2100 780 {lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 100 0 0 {name=M6A l=0.2u w=4u ng=2 m=30 model=sg13_lv_pmos spiceprefix=X}
-T {30 times the cmfb diode, 1.95 mA} 780 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 100 0 0 {name=M6A l=0.2u w=4u ng=2 m=37 model=sg13_lv_pmos spiceprefix=X}
+T {37 times the cmfb diode, 2.4 mA, so the outputs
+can drive the miller caps under the blocker} 780 60 0 0 0.2 0.2 {}
 N 0 100 660 100 {lab=cmc}
 N 700 70 700 0 {lab=vdd}
 N 700 70 700 100 {lab=vdd}
@@ -116,7 +117,7 @@ N 700 430 700 490 {lab=outp}
 N 700 300 600 300 {lab=outp}
 C {lab_pin.sym} 600 300 0 0 {name=l11 sig_type=std_logic lab=outp}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 100 0 1 {name=M6B l=0.2u w=4u ng=2 m=30 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 100 0 1 {name=M6B l=0.2u w=4u ng=2 m=37 model=sg13_lv_pmos spiceprefix=X}
 T {can pull the outputs down from vdd without m1} 2020 60 0 1 0.2 0.2 {}
 N 2140 100 2220 100 {lab=cmc}
 C {lab_pin.sym} 2220 100 0 1 {name=l12 sig_type=std_logic lab=cmc}

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each worked concrete cases by hand at the worst corner. The faults they
 could show are listed below with the fix taken into the plan and the bench or test that covers
-each one. A second reading of the plan and the specification added cases S1 and S2. No limit of
+each one. A second reading of the plan and the specification added cases S1 to S3. No limit of
 the specification was eased for any of them.
 
 Plan review
@@ -129,6 +129,11 @@ Second review
        against the GDS before each run, and a run without the GDS gives no figure. The model
        bench takes the same cells through signoff's netlist and compares the model with the
        `rx_twotone` deck run on them (`model_gain`).
+   * - S3
+     - The NF estimate took the source's noise at the corner's temperature, 0.65 dB low at 85 C.
+     - blocks nf at ss_hot
+     - Source at 290 K, and the OTA's first stage three times wider.
+     - `rx_noise` at every corner and the 85 C crossings
 
 Review of the revised plan
 --------------------------

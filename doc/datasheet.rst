@@ -116,15 +116,15 @@ blocker sweep, intercept and compression at every corner are in the model record
 transistor points beside them.
 
 With the preselect simulated from its schematic instead of its extracted layout, the gain reads
-30.04 dB at tt and 27.51 dB at ss_cold, and the compression 0.815 and 5.34 dB, against 29.85,
-27.32, 0.798 and 5.41 dB with the extracted core. The schematic figures come from
-``make schematic-figures`` run on commit 0c80d82, whose circuits and layout are those of 483585f.
+30.17 dB at tt and 27.61 dB at ss_cold, and the compression 0.749 and 5.31 dB, against 29.98,
+27.41, 0.729 and 5.37 dB with the extracted core. The schematic figures come from
+``make schematic-figures`` run on commit 43d0c43, whose circuits and layout are those of c3980de.
 
 Plots
 -----
 
 The lines are the model with the block parameters of each corner, and the points are the
-transistors, both from the clean-clone run of 483585f (``make records`` and ``make plots``).
+transistors, both from the clean-clone run of c3980de (``make records`` and ``make plots``).
 
 .. figure:: plot_gain.png
 
@@ -151,7 +151,7 @@ The preselect core is drawn and measures 378.2 by 170.5 um (64,483 um2). The oth
 drawn yet. Their area is estimated by ``make area`` (``dabris/area.py``) from each device's
 footprint with its spacing, summed from the cells' netlists and scaled by 2.42, the ratio of the
 drawn core's area to its own device sum. Each figure below is from that command on the circuits of
-commit 483585f.
+commit 43d0c43.
 
 .. list-table::
    :header-rows: 1
@@ -163,11 +163,11 @@ commit 483585f.
    * - mixer, with C_BB
      - 152,281 (estimate)
    * - lnta
-     - 28,487 (estimate)
+     - 28,550 (estimate)
    * - tia_fb, both TIAs
      - 26,676 (estimate)
    * - ota, both TIAs
-     - 18,671 (estimate)
+     - 47,331 (estimate)
    * - cmfb, both TIAs
      - 8,734 (estimate)
    * - bias
@@ -175,7 +175,7 @@ commit 483585f.
    * - lo_drv, lo_div, TIA sinks, atest_mux, mode_buf
      - 4,519 (estimate)
    * - receiver
-     - 309,541 (estimate)
+     - 338,264 (estimate)
 
 The controller is not in these figures. The stock flow places it in a core of 100.3 by 102.1 um.
 
@@ -189,7 +189,8 @@ figures and the attempts so far are in ``signoff/pending`` and ``doc/failures/``
 for NF and for compression at -5 dBm are not met either.
 
 The NF is an estimate from two ``.noise`` runs, with the switches as their on-resistance and the
-four-path folding factor applied, because ngspice has no periodic noise analysis.
+four-path folding factor applied, because ngspice has no periodic noise analysis. It takes the
+source at 290 K.
 
 The model reproduces the gain at LO+10 MHz. It underestimates the droop to LO+30 MHz, the
 reflection above the LO, the compression at the slow corners and the distortion of out-of-band

@@ -107,3 +107,10 @@ the 10% band, so it is recorded as it is and the budget is out of `signoff/pendi
 bench ran as fast as in the run of 5acf98d or faster (`rx_blocker` 63.8 against 76 min). The
 clean-clone run of 061ed5c, with the same decks, read 246 CPU-minutes (14,625 s user, 108 s system,
 40.7 min of wall time).
+
+The clean-clone run of c3980de, with the OTA's larger first and output stages of the NF repair,
+read 120 CPU-minutes (7,133 s user, 68 s system, 20.0 min of wall time) on the 8-core machine of
+its session, about half of the 483585f run, with every bench about half as long (`rx_blocker` 31.6
+against 63.8 min). The decks are those of 483585f but for the circuits changed here. The two runs
+were not repeated on one machine, so the machine's share of the difference is not measured. It is
+recorded as it is.

@@ -83,8 +83,8 @@ the receiver benches named where they were run on the schematics changed the sam
 9. Attempt 8 with the output stage 1.25 times wider (M5 31 units, M6 37): 6.09 and 6.17, and
    compression 5.37 dB at ss_cold and 2.16 dB at x_ff_hot_low. This is the design.
 
-Attempt 9 reads 5.36, 6.09, 5.46 and 5.19 dB at tt, ss_hot, ss_cold and ff_cold in the receiver's
-`signoff run --only spec` on the circuits of commit 43d0c43, and 6.17, 5.79 and 5.78 dB at
+Attempt 9 reads 5.36, 6.09, 5.46 and 5.19 dB at tt, ss_hot, ss_cold and ff_cold in the clean-clone
+`.ci/run` of c3980de, whose circuits are those of 43d0c43, and 6.17, 5.79 and 5.78 dB at
 x_ff_hot, x_ff_hot_low and x_tt_hot_low in the crossed-corner table. Against e9b94bd, at every
 locked corner the gain rose by 0.09 to 0.13 dB, the flatness fell by 0.06 to 0.14 dB and the
 compression by 0.03 to 0.07 dB, while S11 rose by 0.04 to 0.08 dB (still met at ff_cold, at

@@ -19,55 +19,55 @@ DABRIS is the current-mode input of the sub-GHz channel of a small-cell base-sta
 
 Every block is transistors on the kit's sg13_lv MOS, rppd and cap_cmim, with the kit's `cparasitic` as estimated wire load in every cell but the drawn preselect core, which is simulated from its extracted layout. The leaf cells are xschem schematics in `xschem/`, drawn with wires and with repeated structures as subcells, and netlisted by the build. `spice/tia.spice` and `spice/dabris_rx.spice` are the hand-written levels above them. The controller is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through `d_cosim` with Icarus.
 
-The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bias`. It holds a replica pair of the LNTA nMOS, at the LNTA's own channel length, current density and output DC, at gm = 2 / r_0 with r_0 an rppd resistor and a 93 mV gate step between the two replicas. Every replica and mirror of the servo is four separate unit devices, because the kit draws one channel-length error per device whatever its width, and the units average it. The LNTA gm then holds 103.9 to 107.5 mS over the sign-off corners (`lnta_gm`) and 93.0 to 118.7 mS over the mismatch samples (`lnta_gm_mismatch`), and the gain follows R_F. The preselect's output carries a diode-connected copy of G_M,P at a third of its size, which holds its voltage gain near 2 from 1 MHz to 1.3 GHz, so `op` swings about 0.12 V under the blocker instead of 0.3 V.
+The LNTA's gate and the preselect's pMOS take their bias from a gm servo in `bias`. It holds a replica pair of the LNTA nMOS, at the LNTA's own channel length, current density and output DC, at gm = 2 / r_0 with r_0 an rppd resistor and a 93 mV gate step between the two replicas. Every replica and mirror of the servo is four separate unit devices, because the kit draws one channel-length error per device whatever its width, and the units average it. The LNTA gm then holds 104.0 to 107.6 mS over the sign-off corners (`lnta_gm`) and 93.1 to 118.8 mS over the mismatch samples (`lnta_gm_mismatch`), and the gain follows R_F. The preselect's output carries a diode-connected copy of G_M,P at a third of its size, which holds its voltage gain near 2 from 1 MHz to 1.3 GHz, so `op` swings about 0.12 V under the blocker instead of 0.3 V.
 
 ## Results
 
-Figures from the whole `signoff run signoff/dabris.toml` inside `.ci/run` on a clean clone of commit 483585f, run on 8 cores with an empty HOME, which ended SIGNOFF OPEN. Every receiver bench in it simulates the drawn preselect from its extracted layout and the other cells from their schematics (signoff's `netlist` column reads "schematic" because those cells have no layout). The schematic column repeats gain and compression with the preselect's schematic in its place, from `make schematic-figures` run here on commit 0c80d82, whose circuits and layout are those of 483585f. The worst corner is the one farthest toward the limit. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their figures. The project's own rows follow the locked ones.
+Figures from the whole `signoff run signoff/dabris.toml` inside `.ci/run` on a clean clone of commit c3980de, run on 8 cores with an empty HOME, which ended SIGNOFF OPEN. Every receiver bench in it simulates the drawn preselect from its extracted layout and the other cells from their schematics (signoff's `netlist` column reads "schematic" because those cells have no layout). The schematic column repeats gain and compression with the preselect's schematic in its place, from `make schematic-figures` run here on commit 43d0c43, whose circuits and layout are those of c3980de. The worst corner is the one farthest toward the limit. The NF is an estimate from two `.noise` runs, since ngspice has no periodic noise analysis, with the source taken at 290 K. Rows that are not met stand in `signoff/pending` with their figures. The project's own rows follow the locked ones.
 
 | Row | Limit | tt | Worst corner | Mismatch | Schematic, tt and worst | Status |
 |---|---|---|---|---|---|---|
-| gain | 26 dB min | 29.85 | 27.32 (ss_cold) |  | 30.04, 27.51 (ss_cold) | met |
-| flatness | -3 to 3 dB | 3.40 | 4.70 (ss_hot) |  |  | missed at ss_cold, ss_hot, tt |
-| s11 | -10 dB max | -8.75 | -7.66 (ss_hot) |  |  | missed at ss_cold, ss_hot, tt |
-| compression | 1 dB max | 0.798 | 5.41 (ss_cold) |  | 0.815, 5.34 (ss_cold) | missed at ss_cold, ss_hot |
-| nf | 6.5 dB max | 5.61 | 6.49 (ss_cold) |  |  | met |
-| testmode | 15 % max | 4.66 | 9.99 (ss_hot) |  |  | met |
-| power | 56 mW max | 45.87 |  |  |  | met |
-| nf_stretch | 5 dB max | 5.61 |  |  |  | missed at tt, stretch, gates nothing |
-| compression_stretch | 1 dB max | 2.16 |  |  | 2.45 | missed at tt, stretch, gates nothing |
-| function_tt | 26 dB min | 29.85 |  |  | 30.04 | met |
-| function_q | 26 dB min | 29.86 | 27.61 (ss_cold) |  | 30.05, 27.81 (ss_cold) | met |
-| testmode_mismatch | 15 % max |  |  | 6.75 (8 samples, 0.95 to 6.75) |  | met |
-| compression_mismatch | 1 dB max |  |  | 0.900 (4 samples, 0.662 to 0.900) |  | met |
-| tia_dm_stability | 45 deg min | 68.06 | 66.10 (ss_hot) |  |  | met |
-| tia_cm_stability | 45 deg min | 74.99 | 70.19 (ff_cold) |  |  | met |
+| gain | 26 dB min | 29.98 | 27.41 (ss_cold) |  | 30.17, 27.61 (ss_cold) | met |
+| flatness | -3 to 3 dB | 3.31 | 4.59 (ss_hot) |  |  | missed at ss_cold, ss_hot, tt |
+| s11 | -10 dB max | -8.68 | -7.58 (ss_hot) |  |  | missed at ss_cold, ss_hot, tt |
+| compression | 1 dB max | 0.729 | 5.37 (ss_cold) |  | 0.749, 5.31 (ss_cold) | missed at ss_cold, ss_hot |
+| nf | 6.5 dB max | 5.36 | 6.09 (ss_hot) |  |  | met |
+| testmode | 15 % max | 4.53 | 10.23 (ss_hot) |  |  | met |
+| power | 56 mW max | 51.13 |  |  |  | met |
+| nf_stretch | 5 dB max | 5.36 |  |  |  | missed at tt, stretch, gates nothing |
+| compression_stretch | 1 dB max | 2.03 |  |  | 2.30 | missed at tt, stretch, gates nothing |
+| function_tt | 26 dB min | 29.98 |  |  | 30.17 | met |
+| function_q | 26 dB min | 29.99 | 27.71 (ss_cold) |  | 30.18, 27.90 (ss_cold) | met |
+| testmode_mismatch | 15 % max |  |  | 6.62 (8 samples, 0.81 to 6.62) |  | met |
+| compression_mismatch | 1 dB max |  |  | 0.809 (4 samples, 0.591 to 0.809) |  | met |
+| tia_dm_stability | 45 deg min | 66.50 | 64.20 (ss_hot) |  |  | met |
+| tia_cm_stability | 45 deg min | 75.53 | 71.97 (ff_cold) |  |  | met |
 | bias_startup | 1000 ns max | 43.2 | 99.1 (ss_cold) |  |  | met |
-| model_gain | 1 dB max | 0.030 | 0.353 (ff_cold) |  |  | met |
+| model_gain | 1 dB max | 0.057 | 0.369 (ff_cold) |  |  | met |
 | logic_bench | 0 max | 0 |  |  |  | met |
 | logic_reset | 0 max | 0 |  |  |  | met |
 | logic_route | 0 max | 0 |  |  |  | met |
 | logic_setup | 0 ns min | 1.401 |  |  |  | met |
 | logic_hold | 0 ns min | 0.133 |  |  |  | met |
-| tia_startup | 50 mV max | 3.33 | 7.31 (ff_cold) |  |  | met |
-| lnta_gm | 90 mS min | 106.3 | 103.9 (ff_cold) |  |  | met |
-| lnta_gm_mismatch | 85 to 125 mS |  |  | 92.99 to 118.7 (8 samples) |  | met |
+| tia_startup | 50 mV max | 0.202 | 5.54 (ss_hot) |  |  | met |
+| lnta_gm | 90 mS min | 106.4 | 104.0 (ff_cold) |  |  | met |
+| lnta_gm_mismatch | 85 to 125 mS |  |  | 93.07 to 118.8 (8 samples) |  | met |
 | atest_route | 5 mV max | 0.446 | 0.700 (ss_cold) |  |  | met |
 | atest_open | 5 mV max | 0.000267 | 0.000613 (ff_cold) |  |  | met |
 | lo_gap | 5 ps min | 15.02 | 7.41 (ff_cold) |  |  | met |
 | lo_duty | 20 to 25 % | 23.40 | 24.19 (ff_cold) |  |  | met |
 | lo_order | 1 min | 1 | 1 (tt) |  |  | met |
-| lo_stop | 50 mV max | 0.429 | 0.556 (ss_hot) |  |  | met |
+| lo_stop | 50 mV max | 0.429 | 0.555 (ss_hot) |  |  | met |
 | lo_toggle | 1 min at 2.6 GHz |  | 1 (ss_hot) |  |  | met |
-| model_gain_tt | 26 dB min | 29.88 (model) |  |  |  | met |
+| model_gain_tt | 26 dB min | 30.04 (model) |  |  |  | met |
 
 The drawn core alone, `signoff run signoff/preselect.toml` in the same `.ci/run`, ended SIGNOFF PASS: DRC and LVS clean, and `testmode_core` at 1.28, 7.54, 3.43 and 12.92% at tt, ss_hot, ss_cold and ff_cold against 15%. The core is 378.2 by 170.5 um (64,483 um2), of which the C_N array with its dummies takes about half.
 
-The drawn core moved the gain by -0.18 to -0.21 dB and the compression by -0.10 (ff_cold) to +0.07 dB (ss_cold), and it pushed the NF at ss_cold past its limit, which the LNTA's 4% higher gm brought back (see "NF at ss_cold with the extracted core" in `doc/failures/`).
+Against the preselect's schematic, the drawn core moves the gain by -0.18 to -0.21 dB and the compression by -0.11 (ff_cold) to +0.07 dB (ss_cold).
 
-`rx_noise` shows the notch paths and the mixer input by their translated impedance from its own transient and refers the baseband noise through that transient's conversion. Its `gain_est_db` reads 29.87, 28.82, 27.35 and 29.17 dB at tt, ss_hot, ss_cold and ff_cold against 29.85, 28.80, 27.32 and 29.15 dB from `rx_twotone`, within 0.03 dB. The notch gate peaks at 1.628 V at ff_cold (`vg_peak_v` of `pre_test`); over the mismatch samples at tt it reaches 1.640 V.
+`rx_noise` shows the notch paths and the mixer input by their translated impedance from its own transient and refers the baseband noise through that transient's conversion. Its `gain_est_db` reads 29.99, 28.96, 27.45 and 29.26 dB at tt, ss_hot, ss_cold and ff_cold against 29.98, 28.93, 27.41 and 29.26 dB from `rx_twotone`, within 0.04 dB. Both the RF noise factor and the baseband part take the source at 290 K, while the circuit's own noise is at the corner's temperature (see "NF estimate with the source at 290 K" in `doc/failures/`). At the 85 C crossings of `doc/crossed_corners.rst` the estimate reads 6.17 dB at ff and 1.32 V, 5.79 dB at ff and 1.08 V (both with bcs passives) and 5.78 dB at tt and 1.08 V. The notch gate peaks at 1.628 V at ff_cold (`vg_peak_v` of `pre_test`); over the mismatch samples at tt it reaches 1.640 V.
 
-All five planted faults were caught in that run (`rf_half` fails `function_tt` and `rf_half_model` fails the model's own `model_gain_tt` with the same patch, `test_short_path1` fails `testmode`, `mode_lsb_first` fails `logic_bench`, and `cn_wrong_path` fails the core's `lvs`), and its 141 unit tests passed.
+All five planted faults were caught in that run (`rf_half` fails `function_tt` and `rf_half_model` fails the model's own `model_gain_tt` with the same patch, `test_short_path1` fails `testmode`, `mode_lsb_first` fails `logic_bench`, and `cn_wrong_path` fails the core's `lvs`), and its 152 unit tests passed.
 
 ## Pins
 
@@ -144,22 +144,22 @@ Conversion gain is the differential output amplitude at the baseband tone over h
 
 Every bench runs with a relative tolerance of 5e-3 and the KLU solver, but for `rx_noise`, whose `.noise` runs only with the sparse solver. The clock comes from a behavioural source with raised-cosine edges, whose 10-90% time equals that of a 30 ps linear edge (`benches/include/clock.spice`). It sets no breakpoints, so ngspice no longer restarts its time step at each clock edge. Against the pulse clock at a tolerance of 3e-3, one run at tt moved the gain by +0.002 dB, the Q gain by +0.008 dB, the flatness by -0.002 dB and the compression by -0.013 dB (-0.017 dB at -5 dBm), and the test-mode error from 6.25 to 6.33%. `lo_check` steps at 4 ps, which moved the smallest gap at ff_cold by +0.05 ps against 2 ps. The receiver transients use trapezoidal integration. On the first cut at tt, the 200 ns trapezoidal `rx_twotone` gave 27.4307 dB of gain and 3.2195 dB of flatness against 27.4223 and 3.2159 dB from the 300 ns gear run, and the 350 ns trapezoidal `rx_blocker` gave 3.6887 dB of compression (4.5438 dB at -5 dBm) against 3.6906 (4.5350) from the 500 ns gear run. One trapezoidal `rx_twotone` run took 435 CPU-seconds and one gear run 833, with six runs sharing the eight cores.
 
-Each ngspice run is single-threaded and `make check` runs eight at once on the eight cores. signoff reports no CPU time per run, so the table gives the time from each run folder's deck (or a command bench's header) to its log in the clean-clone run of 483585f, rows, samples and planted faults together, for both configurations. These times add up to 245 min against the 247 CPU-minutes that /usr/bin/time measured for the whole `.ci/run`.
+Each ngspice run is single-threaded and `make check` runs eight at once on the eight cores. signoff reports no CPU time per run, so the table gives the time from each run folder's first command file to its newest file in the clean-clone run of c3980de, rows, samples and planted faults together, for both configurations. These times add up to 118 min against the 120 CPU-minutes that /usr/bin/time measured for the whole `.ci/run`.
 
 | Bench | Runs | Simulated | One run | Bench |
 |---|---|---|---|---|
-| rx_blocker | 9 (four corners, four samples, -5 dBm at tt) | 350 ns | 389 to 522 s | 63.8 min |
-| pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 158 to 184 s | 45.9 min |
-| rx_multitone | 4 | 500 ns | 565 to 743 s | 42.0 min |
-| model | 5 (four corners, one for `rf_half_model`) | block benches, 110 ns of the LNTA, 140 ns of the notch and mixer, and the 200 ns `rx_twotone` deck | 413 to 514 s | 37.6 min |
-| rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 231 to 309 s | 22.0 min |
-| rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 153 to 190 s | 11.6 min |
-| core_test | 4 | .ac and 200 ns of the preselect alone | 149 to 185 s | 11.2 min |
-| lo_check | 5 (four corners, ss_hot also at 2.6 GHz) | 50 ns of the LO cells and their loads | 91 to 98 s | 7.8 min |
-| ctrl_flow | 1 | the stock flow on 2 threads | 89 s | 1.5 min |
-| tia_loop, tia_start, bias_start, lnta_ac, atest_check, ctrl_bench | 30 | .ac, .op, supply ramps and the controller's testbench | 9 s or less | 1.3 min |
+| rx_blocker | 9 (four corners, four samples, -5 dBm at tt) | 350 ns | 188 to 241 s | 31.6 min |
+| pre_test | 16 (four corners, eight samples, four for `test_short_path1`) | .ac and 200 ns of the rfin-side cells | 67 to 90 s | 21.8 min |
+| rx_multitone | 4 | 500 ns | 270 to 346 s | 20.1 min |
+| model | 5 (four corners, one for `rf_half_model`) | block benches, 110 ns of the LNTA, 140 ns of the notch and mixer, and the 200 ns `rx_twotone` deck | 200 to 261 s | 18.8 min |
+| rx_twotone | 5 (four corners, one for `rf_half`) | 200 ns | 108 to 147 s | 10.0 min |
+| core_test | 4 | .ac and 200 ns of the preselect alone | 80 to 81 s | 5.4 min |
+| rx_noise | 4 | 140 ns of the RF cells, LO and mixer, .ac and .noise | 71 to 81 s | 5.0 min |
+| lo_check | 5 (four corners, ss_hot also at 2.6 GHz) | 50 ns of the LO cells and their loads | 42 to 52 s | 3.9 min |
+| ctrl_flow | 1 | the stock flow on 2 threads | 48 s | 0.8 min |
+| tia_loop, tia_start, bias_start, lnta_ac, atest_check, ctrl_bench | 30 | .ac, .op, supply ramps and the controller's testbench | 6 s or less | 0.8 min |
 
-`.ci/run` on a clean clone of commit 483585f with an empty HOME (package installs, unit tests, the core's signoff run with its DRC, LVS and planted fault, the receiver's signoff run with the model, the controller's testbench and flow, and its four planted faults) took 41.0 min of wall time and 247 CPU-minutes (14,731 s user, 107 s system) on 8 cores, 3% over the plan's 240 CPU-minutes and within the 10% that the same decks move from run to run, so it is recorded as it is. The clean-clone run of 061ed5c, which adds the datasheet, the records and their tools, gave the same figures in 40.7 min and 246 CPU-minutes (14,625 s user, 108 s system), with 142 unit tests. Earlier clean-clone runs without the model and the flow read 235 (5acf98d) and 266 CPU-minutes (556f880) with equal decks and figures. `doc/failures/cpu_budget.rst` keeps the measurements.
+`.ci/run` on a clean clone of commit c3980de with an empty HOME (package installs, unit tests, the core's signoff run with its DRC, LVS and planted fault, the receiver's signoff run with the model, the controller's testbench and flow, and its four planted faults) took 20.0 min of wall time and 120 CPU-minutes (7,133 s user, 68 s system) on 8 cores, half the plan's 240 CPU-minutes. The clean-clone runs of 483585f and 061ed5c, on another session's machine and with the circuits before the NF repair, read 247 and 246 CPU-minutes with every bench about twice as long. The two machines were not compared on one deck. `doc/failures/cpu_budget.rst` keeps the measurements.
 
 ## Model
 
@@ -167,7 +167,7 @@ Each ngspice run is single-threaded and `make check` runs eight at once on the e
 
 The `model` bench measures the parameters at its own corner and on the same cells as every receiver bench, the extracted core included, in three short decks: small-signal block benches with the LO stopped (`benches/model/blocks.sp`, the LNTA as a two-port, G_M,P and r_o,P from the preselect's normal and test modes, the mixer switch at two gate levels, C_BB, the TIA's network and input, and a DC sweep of the TIA for its output limit), path 0's R_N and C_N as drawn (`notch.sp`), and a 140 ns transient of the notch and the mixer with the LO running (`switching.sp`). The switching blocks do not follow the ideal 2/pi^2 translation, so each is fitted with three parameters to its admittance at LO+10 and LO+30 MHz (see "Model gain with the textbook four-path translation" in `doc/failures/`). The LNTA's third-order term comes from a 110 ns two-tone run of the LNTA alone (`lnta_im3.sp`). Then the bench runs the model and the `rx_twotone` deck on the same cells and prints the difference of the gains at LO+10 MHz.
 
-In the clean-clone run of 483585f the model read 29.88, 28.64, 27.19 and 29.50 dB at tt, ss_hot, ss_cold and ff_cold against 29.85, 28.80, 27.32 and 29.15 dB from the transistors, 0.03 to 0.35 dB apart (`model_gain`). The droop at `rfin` from LO+10 to LO+30 MHz is close (1.73 against 1.90 dB at tt), but the model's flatness is 0.5 to 1.8 dB below the transistors' (2.42 against 3.40 dB at tt), its compression is well below theirs at the slow corners, and its out-of-band intercept is above theirs, so it is held to the gain alone. With R_F drawn at half its value (the planted fault `rf_half_model`) the model's own gain fell to 23.25 dB, 0.28 dB from the transistors', and `model_gain_tt` failed as it must. `make records` sweeps it with the parameters of a finished run into `records/model_blocker.csv` and `records/model_offset.csv`, with the tables in `doc/records.rst`: the blocker from 20 to 200 MHz at -8 and -5 dBm, the compression at every corner beside `rx_blocker`'s, and the intercept of two tones at LO+80 and LO+150 MHz beside one transistor run at tt (`rx_iip3`, 200 ns, outside CI).
+In the clean-clone run of c3980de the model read 30.04, 28.73, 27.32 and 29.63 dB at tt, ss_hot, ss_cold and ff_cold against 29.98, 28.93, 27.41 and 29.26 dB from the transistors, 0.06 to 0.37 dB apart (`model_gain`). The droop at `rfin` from LO+10 to LO+30 MHz is close (1.73 against 1.91 dB at tt), but the model's flatness is 0.4 to 1.6 dB below the transistors' (2.49 against 3.31 dB at tt), its compression is well below theirs at the slow corners, and its out-of-band intercept is above theirs, so it is held to the gain alone. With R_F drawn at half its value (the planted fault `rf_half_model`) the model's own gain fell to 23.36 dB, 0.31 dB from the transistors', and `model_gain_tt` failed as it must. `make records` sweeps it with the parameters of a finished run into `records/model_blocker.csv` and `records/model_offset.csv`, with the tables in `doc/records.rst`: the blocker from 20 to 200 MHz at -8 and -5 dBm, the compression at every corner beside `rx_blocker`'s, and the intercept of two tones at LO+80 and LO+150 MHz beside one transistor run at tt (`rx_iip3`, 200 ns, outside CI).
 
 ## Controller
 
@@ -175,7 +175,7 @@ In the clean-clone run of 483585f the model read 29.88, 28.64, 27.19 and 29.50 d
 
 `dabris/ctrl_flow.py` takes the controller through the stock OpenROAD flow for ihp-sg13g2 with `flow/ctrl/config.mk`: slow and fast corners, a hold margin of 0.1 ns, clock tree leaves of 8, the tracks on the cells' grid, fill cells without decaps, a 100 um core, and a fixed seed. Both tester clocks are 8 ns. The crossings between `sclk` and `sload` are bounded to one period with no hold check, because the protocol keeps one clock quiet while the other rises. The routed result is then timed with one corner's Liberty at a time, the flow's extracted parasitics and a 5% derate, setup at the slow corner and hold at the fast one.
 
-In the same run the testbench counted no error and no unknown output, and the flow routed the controller with no violation, 1.401 ns of setup slack at the slow corner and 0.133 ns of hold slack at the fast one, in 89 s of wall time and 96 s of CPU. The planted fault `mode_lsb_first`, which shifts the word in LSB first, gave 503 errors.
+In the same run the testbench counted no error and no unknown output, and the flow routed the controller with no violation, 1.401 ns of setup slack at the slow corner and 0.133 ns of hold slack at the fast one, in 48 s of wall time and 51 s of CPU. The planted fault `mode_lsb_first`, which shifts the word in LSB first, gave 503 errors.
 
 ## Drawn core
 
@@ -205,7 +205,7 @@ In `signoff/dabris.toml` the preselect has its layout, `parasitics = "c"` and `e
 
 ## Area
 
-The drawn core is 64,483 um2. The cells that are not drawn are estimated by `make area` from each device's footprint with its spacing, scaled by 2.42, the ratio of the drawn core's area to its own device sum: 245,058 um2 in all, of which the mixer with its C_BB takes 152,281, for a receiver of about 0.31 mm2 without the controller (commit 483585f). `doc/datasheet.rst` lists the estimate cell by cell.
+The drawn core is 64,483 um2. The cells that are not drawn are estimated by `make area` from each device's footprint with its spacing, scaled by 2.42, the ratio of the drawn core's area to its own device sum: 273,781 um2 in all, of which the mixer with its C_BB takes 152,281 and the two OTAs 47,331, for a receiver of about 0.34 mm2 without the controller (commit 43d0c43). `doc/datasheet.rst` lists the estimate cell by cell.
 
 ## Documents
 

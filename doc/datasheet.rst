@@ -27,10 +27,10 @@ Pins
      - Use
    * - rfin
      - in
-     - RF input from a 50 ohm source, AC-coupled off chip (100 pF or less)
+     - RF input from a 50 ohm source, AC-coupled off chip through 100 pF. A 4.7 pF capacitor takes the gain below the specification at ss_cold
    * - clk
      - in
-     - CMOS clock at 2 f_LO, 1.0 to 2.0 GHz
+     - CMOS clock at 2 f_LO, 1.0 to 2.0 GHz, 50% duty. The divider uses both edges, and a 45% duty takes the I gain below the specification at ss_cold
    * - out_ip, out_in, out_qp, out_qn
      - out
      - Baseband outputs, common mode at vcm, each specified with a 1 pF load
@@ -39,7 +39,7 @@ Pins
      - One baseband output in test mode, open otherwise
    * - vhold
      - in
-     - About 1.4 V from the tester in test mode, held at vss in linear mode
+     - 1.40 V from the tester in test mode, held at vss in linear mode. The test-mode conductance follows ``vhold``, and 0.1 V either side fails the test-mode row
    * - rst_n, sclk, sdi, sload
      - in
      - Controller, 1.2 V CMOS
@@ -182,10 +182,12 @@ The controller is not in these figures. The stock flow places it in a core of 10
 Limitations
 -----------
 
-Three binding rows are not met. The flatness exceeds 3 dB at tt and at the slow corners, S11 is
-above -10 dB near +12.5 MHz at tt and at the slow corners, and the compression under the -8 dBm
-blocker exceeds 1 dB at ss_cold and ss_hot, where the mixer switches lose their overdrive. Their
-figures and the attempts so far are in ``signoff/pending`` and ``doc/failures/``. The stretch rows
+Three binding rows are not met. The flatness exceeds 3 dB at tt and at the slow corners, and S11
+is above -10 dB near +12.5 MHz at tt and at the slow corners. The compression under the -8 dBm
+blocker exceeds 1 dB at ss_cold and ss_hot, where the slow transistors leave the mixer switches
+short of overdrive. It also exceeds 1 dB at 85 C with typical and fast transistors. The test-mode
+error exceeds 15% at 85 C and 1.08 V with fast transistors (crossed-corner table). Their figures
+and the attempts so far are in ``signoff/pending`` and ``doc/failures/``. The stretch rows
 for NF and for compression at -5 dBm are not met either.
 
 The NF is an estimate from two ``.noise`` runs, with the switches as their on-resistance and the

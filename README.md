@@ -73,11 +73,11 @@ All five planted faults were caught in that run (`rf_half` fails `function_tt` a
 
 | Pin | Direction | Use |
 |---|---|---|
-| rfin | in | RF input from a 50 ohm source, AC-coupled off chip (100 pF or less) |
-| clk | in | CMOS clock at 2 f_LO |
+| rfin | in | RF input from a 50 ohm source, AC-coupled off chip through 100 pF. A 4.7 pF capacitor takes the gain below the specification at ss_cold |
+| clk | in | CMOS clock at 2 f_LO, 1.0 to 2.0 GHz, 50% duty. The divider uses both edges, and a 45% duty takes the I gain below the specification at ss_cold |
 | out_ip, out_in, out_qp, out_qn | out | Baseband outputs, each loaded by 1 pF |
 | atest | analog | Baseband test output in test mode, open otherwise |
-| vhold | in | About 1.4 V from the tester in test mode, held at vss in linear mode |
+| vhold | in | 1.40 V from the tester in test mode, held at vss in linear mode. The test-mode conductance follows `vhold`, and 0.1 V either side fails the test-mode row |
 | rst_n, sclk, sdi, sload | in | Controller, 1.2 V CMOS |
 | vdd, vss | supply | 1.08 to 1.32 V |
 

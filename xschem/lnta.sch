@@ -47,8 +47,8 @@ N 520 -340 740 -340 {lab=vdd}
 N 740 -340 780 -340 {lab=vdd}
 C {lab_pin.sym} 480 -340 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 600 -100 2 0 {name=XRGP w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {10 kohm, output dc at vdd less the pmos vsg, settles in 40 ns;
-half the noise current of 5 kohm into the gate} 320 -20 0 0 0.2 0.2 {}
+T {10 kohm, output dc at vdd less the pmos vsg, settles in 40 ns,
+with half the noise current of 5 kohm into the gate} 320 -20 0 0 0.2 0.2 {}
 N 600 -160 600 -130 {lab=gp}
 N 600 -70 600 -40 {lab=out}
 N 600 -40 740 -40 {lab=out}

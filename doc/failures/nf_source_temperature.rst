@@ -73,9 +73,9 @@ the receiver benches named where they were run on the schematics changed the sam
    the 85 C crossings, though, the compression rose from 2.18 to 2.40 dB (x_ff_hot), 2.09 to
    2.53 dB (x_ff_hot_low) and 1.63 to 1.80 dB (x_tt_hot_low), and the test-mode error at x_ss_bcs
    from 14.1 to 15.3%. One change at a time at x_ff_hot_low, the OTA alone gave 2.47 dB and r_0
-   alone 2.12 dB. The Miller capacitors, three times larger, draw three times the current from the
-   output stage at 80 MHz, and the servo also biases the preselect's pMOS, which moves the
-   test-mode error. Left out.
+   alone 2.12 dB. The Miller capacitors, three times larger, take more of the output stage's
+   current at 80 MHz, which attempt 8 bears out, and the servo also biases the preselect's pMOS,
+   the only change here that `pre_test` sees. Left out.
 8. Attempt 6 with the output stage (M5 and M6) 1.5 times wider at 1.5 times the current, and the
    gate resistors of attempt 4: 6.09 and 6.17. Compression at x_ff_hot_low and x_ff_hot fell to
    1.94 and 2.12 dB, but at ss_cold it rose from 5.41 to 5.52 dB, over the tenth that a listed

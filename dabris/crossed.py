@@ -19,10 +19,11 @@ from pathlib import Path
 CONFIG = "records/crossed.toml"
 RUNS = "build/signoff"
 PAGE = "doc/crossed_corners.rst"
-BENCHES = ("lnta_ac", "pre_test", "tia_loop", "tia_start", "bias_start", "lo_check", "atest_check", "rx_noise")
+BLOCK_BENCHES = ("lnta_ac", "pre_test", "tia_loop", "tia_start", "bias_start", "lo_check", "atest_check")
+BENCHES = (*BLOCK_BENCHES, "rx_noise")
 # the block benches at the first four crossings, and the NF estimate, a receiver bench, at the 85 C ones
-BLOCK_CROSSINGS = ("x_ss_cold", "x_ff_hot_low", "x_ss_bcs", "x_ff_wcs")
-SCHEDULE = {bench: BLOCK_CROSSINGS for bench in BENCHES[:-1]} | {"rx_noise": ("x_ff_hot_low", "x_ff_hot", "x_tt_hot_low")}
+SCHEDULE = dict.fromkeys(BLOCK_BENCHES, ("x_ss_cold", "x_ff_hot_low", "x_ss_bcs", "x_ff_wcs")) | {
+    "rx_noise": ("x_ff_hot_low", "x_ff_hot", "x_tt_hot_low")}
 HEADER = ["row", "where", "value", "unit", "netlist"]
 PRINTED = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 MEASURE = re.compile(r"\s*(?:error: measure\s|\.?meas(?:ure)?\s.*failed!)", re.I)
